@@ -1,0 +1,42 @@
+* polyphase: two-stage RC quadrature network
+.subckt polyphase in_ip in_qp in_in in_qn out_ip out_qp out_in out_qn vss
+
+* Each capacitor runs from the next phase's input to this phase's output, which passes
+* the sequence in which qp lags ip by 90 degrees. Resistor widths keep head and body
+* mismatch near 0.4%.
+
+* With the Q inputs grounded the outputs stay in quadrature, but I and Q differ in
+* amplitude unless a pole sits at 900 MHz, and the limiters turn each percent into about
+* 0.15 ps of skew. Poles at 765 MHz and 1.035 GHz hold the difference near 1% at tt and
+* under 3% at the RC corners.
+
+* stage 1, 500 ohm and 416 fF, pole at 765 MHz
+xr1_ip in_ip mid_ip vss sky130_fd_pr__res_high_po w=6 l=7.95
+xr1_qp in_qp mid_qp vss sky130_fd_pr__res_high_po w=6 l=7.95
+xr1_in in_in mid_in vss sky130_fd_pr__res_high_po w=6 l=7.95
+xr1_qn in_qn mid_qn vss sky130_fd_pr__res_high_po w=6 l=7.95
+xc1_ip mid_ip in_qp sky130_fd_pr__cap_mim_m3_1 w=14.27 l=14.27
+xc1_qp mid_qp in_in sky130_fd_pr__cap_mim_m3_1 w=14.27 l=14.27
+xc1_in mid_in in_qn sky130_fd_pr__cap_mim_m3_1 w=14.27 l=14.27
+xc1_qn mid_qn in_ip sky130_fd_pr__cap_mim_m3_1 w=14.27 l=14.27
+
+* stage 2, 1 kohm and 154 fF, pole at 1.035 GHz
+xr2_ip mid_ip out_ip vss sky130_fd_pr__res_high_po w=4 l=11.05
+xr2_qp mid_qp out_qp vss sky130_fd_pr__res_high_po w=4 l=11.05
+xr2_in mid_in out_in vss sky130_fd_pr__res_high_po w=4 l=11.05
+xr2_qn mid_qn out_qn vss sky130_fd_pr__res_high_po w=4 l=11.05
+xc2_ip out_ip mid_qp sky130_fd_pr__cap_mim_m3_1 w=8.62 l=8.62
+xc2_qp out_qp mid_in sky130_fd_pr__cap_mim_m3_1 w=8.62 l=8.62
+xc2_in out_in mid_qn sky130_fd_pr__cap_mim_m3_1 w=8.62 l=8.62
+xc2_qn out_qn mid_ip sky130_fd_pr__cap_mim_m3_1 w=8.62 l=8.62
+
+* bottom plates (c1, metal3) to substrate, estimated wire loads
+cb1_ip in_qp vss 5f
+cb1_qp in_in vss 5f
+cb1_in in_qn vss 5f
+cb1_qn in_ip vss 5f
+cb2_ip mid_qp vss 2.5f
+cb2_qp mid_in vss 2.5f
+cb2_in mid_qn vss 2.5f
+cb2_qn mid_ip vss 2.5f
+.ends polyphase

@@ -1,0 +1,1 @@
+"""Measurements of balanced-iq's benches."""

@@ -1,0 +1,37 @@
+"""Post step of the chain bench: I/Q figures of one coherent baseband period."""
+
+import os
+import sys
+from pathlib import Path
+
+from .iq import RecordError, fit_tone, iq_figures
+from .records import read_table, read_values
+
+
+def measure(folder):
+    folder = Path(folder)
+    settings = read_values(folder / "run.log", ["bb_freq_hz", "rf_peak_v"])
+    table = read_table(folder / "chain.dat", ["time", "vbi", "vbq"])
+    frequency = settings["bb_freq_hz"]
+    tone_i = fit_tone(table["time"], table["vbi"], frequency)
+    tone_q = fit_tone(table["time"], table["vbq"], frequency)
+    return iq_figures(tone_i, tone_q, settings["rf_peak_v"])
+
+
+def main():
+    folder = os.environ.get("SIGNOFF_DIR") or (sys.argv[1] if len(sys.argv) > 1 else "")
+    if not folder:
+        print("error: give the run folder (SIGNOFF_DIR or an argument)", file=sys.stderr)
+        return 2
+    try:
+        figures = measure(folder)
+    except RecordError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    for name, value in vars(figures).items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

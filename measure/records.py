@@ -1,0 +1,56 @@
+"""Readers for what ngspice writes: wrdata tables and 'name = number' lines."""
+
+import re
+from pathlib import Path
+
+import numpy as np
+
+from .iq import RecordError
+
+VALUE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
+
+
+def read_table(path, columns):
+    """The named columns of a wrdata file written with wr_singlescale and wr_vecnames."""
+    path = Path(path)
+    if not path.is_file():
+        raise RecordError(f"{path} is missing")
+    lines = [line for line in path.read_text(errors="replace").splitlines() if line.strip()]
+    if len(lines) < 2:
+        raise RecordError(f"{path} holds no data")
+
+    header = [name.lower() for name in lines[0].split()]
+    wanted = [name.lower() for name in columns]
+    if absent := [name for name in wanted if name not in header]:
+        raise RecordError(f"{path} has no column {', '.join(absent)}; its header is {' '.join(header)}")
+
+    rows = []
+    for number, line in enumerate(lines[1:], start=2):
+        words = line.split()
+        if len(words) != len(header):
+            raise RecordError(f"{path}:{number}: {len(words)} fields, the header has {len(header)}")
+        try:
+            rows.append([float(word) for word in words])
+        except ValueError:
+            raise RecordError(f"{path}:{number}: not a number: {line.strip()[:60]}") from None
+
+    table = np.array(rows)
+    return {name: table[:, header.index(name)] for name in wanted}
+
+
+def read_values(path, names):
+    """The last value printed as 'name = number' for each name; a missing or unparsed one fails."""
+    path = Path(path)
+    if not path.is_file():
+        raise RecordError(f"{path} is missing")
+    found = {}
+    for line in path.read_text(errors="replace").splitlines():
+        match = VALUE.match(line)
+        if match and match[1].lower() in names:
+            try:
+                found[match[1].lower()] = float(match[2])
+            except ValueError:
+                raise RecordError(f"{path}: {match[1]} is not a number: {match[2]}") from None
+    if absent := [name for name in names if name not in found]:
+        raise RecordError(f"{path} prints no {', '.join(absent)}")
+    return found

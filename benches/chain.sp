@@ -43,7 +43,7 @@ rl_bbq bbq_p bbq_n 20k
 cl_cmp_i cmp_i 0 2f
 cl_cmp_q cmp_q 0 2f
 
-.tran 10p {150n + 1/fbb} 0 10p
+.tran 40p {150n + 1/fbb} 0 40p
 
 .control
 set wr_singlescale

@@ -5,16 +5,12 @@ loop: amplifier loop gains, closed-loop bandwidth and trial settling, switches f
 .include ../circuits/trim_dac.spice
 .include ../circuits/bias.spice
 
-* Each amplifier is built from the two halves of the tia cell, so that both of its
-* loops can be opened: the differential loop between the feedback network and the
-* input gates, the common-mode loop at the sense node. The loop gain is taken with
-* Tian's method (a series voltage probe and a shunt current probe at each cut), which
-* keeps the loading of both sides. All probes are zero outside their own run, so the
-* circuit is the tia cell itself.
+* Each amplifier is built from the two halves of the tia cell so that its loops can be
+* cut, the differential one at the input gates and the common-mode one at the sense
+* node. Tian's method (series voltage probe, shunt current probe) keeps the loading of
+* both sides. Every probe is zero outside its own run.
 
 .param vdd=1.8
-.param lo_ip=1 lo_in=0 lo_qp=1 lo_qn=0
-.param cload=1f rload=1e12
 
 vdd vdd 0 {vdd}
 
@@ -33,10 +29,10 @@ rrf_n rf_src_n rf_n 25
 rrf_mid rf_mid 0 10meg
 
 * LO frozen by DC gate voltages
-vlo_ip lo_ip 0 {lo_ip * vdd}
-vlo_in lo_in 0 {lo_in * vdd}
-vlo_qp lo_qp 0 {lo_qp * vdd}
-vlo_qn lo_qn 0 {lo_qn * vdd}
+vlo_ip lo_ip 0 {vdd}
+vlo_in lo_in 0 0
+vlo_qp lo_qp 0 {vdd}
+vlo_qn lo_qn 0 0
 xmix_i rf_p rf_n lo_ip lo_in mi_p mi_n 0 mixer
 xmix_q rf_p rf_n lo_qp lo_qn mq_p mq_n 0 mixer
 
@@ -67,12 +63,12 @@ xdac_i vdd c4 0 0 0 0 search mi_p mi_n ib_dac_i vdd 0 trim_dac
 xdac_q vdd c4 0 0 0 0 search mq_p mq_n ib_dac_q vdd 0 trim_dac
 
 * baseband load, from none to the specified maximum
-cl_bbi_p bbi_p 0 {cload}
-cl_bbi_n bbi_n 0 {cload}
-cl_bbq_p bbq_p 0 {cload}
-cl_bbq_n bbq_n 0 {cload}
-rl_bbi bbi_p bbi_n {rload}
-rl_bbq bbq_p bbq_n {rload}
+cl_bbi_p bbi_p 0 1f
+cl_bbi_n bbi_n 0 1f
+cl_bbq_p bbq_p 0 1f
+cl_bbq_n bbq_n 0 1f
+rl_bbi bbi_p bbi_n 1e12
+rl_bbq bbq_p bbq_n 1e12
 
 * estimated wire loads of the top level
 cw_mi_p mi_p 0 12f

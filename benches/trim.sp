@@ -79,8 +79,13 @@ rl_bbq bbq_p bbq_n 20k
 cl_cmp_i cmp_i 0 2f
 cl_cmp_q cmp_q 0 2f
 
+.options klu
+
 .control
 set num_threads=1
+* An XSPICE device drops trtol to 1, which doubles the run time. The chain
+* bench runs at the default of 7, and so does this one.
+set xtrtol=7
 save vdd trim_clk l_done bbi_p bbi_n bbq_p bbq_n
 + xdut.xlo.lo_ip xdut.xlo.lo_in xdut.xlo.lo_qp xdut.xlo.lo_qn
 + l_code_i5 l_code_i4 l_code_i3 l_code_i2 l_code_i1 l_code_i0
@@ -158,20 +163,24 @@ let n = length(time)
 let w = 40
 let count = vector(n) + 1
 let t = time[w, n - 1]
-let good = vector(n - w) * 0 + 1
+let gates_good = vector(n - w) * 0 + 1
 foreach gate xdut.xlo.lo_ip xdut.xlo.lo_in xdut.xlo.lo_qp xdut.xlo.lo_qn
   let high = avg(v($gate) gt 0.9 * v(vdd)) * count
   let low = avg(v($gate) lt 0.1 * v(vdd)) * count
-  let good = good * ((high[w, n - 1] - high[0, n - 1 - w]) gt 0)
-  let good = good * ((low[w, n - 1] - low[0, n - 1 - w]) gt 0)
+  let gates_good = gates_good * ((high[w, n - 1] - high[0, n - 1 - w]) gt 0)
+  let gates_good = gates_good * ((low[w, n - 1] - low[0, n - 1 - w]) gt 0)
 end
 let cmsum_i = avg((v(bbi_p) + v(bbi_n)) / 2) * count
 let cmsum_q = avg((v(bbq_p) + v(bbq_n)) / 2) * count
-let good = good * (abs((cmsum_i[w, n - 1] - cmsum_i[0, n - 1 - w]) / w - $final_i) lt 0.01)
-let good = good * (abs((cmsum_q[w, n - 1] - cmsum_q[0, n - 1 - w]) / w - $final_q) lt 0.01)
+let cm_good = abs((cmsum_i[w, n - 1] - cmsum_i[0, n - 1 - w]) / w - $final_i) lt 0.01
+let cm_good = cm_good * (abs((cmsum_q[w, n - 1] - cmsum_q[0, n - 1 - w]) / w - $final_q) lt 0.01)
 let checked = (t gt $t90) * (t le 500n)
-let last_bad = vecmax((1 - good) * checked * t)
-let startup_ns = (max(last_bad, $t90) - $t90) * 1e9
+let gates_bad = vecmax((1 - gates_good) * checked * t)
+let cm_bad = vecmax((1 - cm_good) * checked * t)
+let gates_ns = (max(gates_bad, $t90) - $t90) * 1e9
+let cm_ns = (max(cm_bad, $t90) - $t90) * 1e9
+let startup_ns = max(gates_ns, cm_ns)
+echo "start-up: gates $&gates_ns ns, common modes $&cm_ns ns (levels $final_i V, $final_q V)"
 
 echo "startup_ns = $&startup_ns"
 .endc

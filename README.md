@@ -38,7 +38,7 @@ RESULTS_TABLE
 | ngspice 45 | Every circuit bench, with d_cosim for the trim logic |
 | Icarus Verilog | Compiles the trim logic for d_cosim |
 | SKY130 (`$PDK_ROOT/sky130A`) | Device models |
-| Python 3 with numpy, scipy, pytest, matplotlib | Measurements, tests and plots (`requirements.txt`) |
+| Python 3 with numpy, pytest and matplotlib | Measurements, tests and plots (`requirements.txt`) |
 
 ## Layout of the repository
 

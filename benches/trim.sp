@@ -91,12 +91,13 @@ save vdd trim_clk l_done bbi_p bbi_n bbq_p bbq_n
 + l_code_i5 l_code_i4 l_code_i3 l_code_i2 l_code_i1 l_code_i0
 + l_code_q5 l_code_q4 l_code_q3 l_code_q2 l_code_q1 l_code_q0
 
-* The print step is 40 points an LO period, for the start-up check below.
+* The print step is 40 points an LO period, for the start-up check below. A 25 ps
+* step limit gave the same offsets and start-up as 10 ps at ss_cold in half the time.
 let tlo = 1/900e6
 let tclk = 64 * tlo
 let tstep = tlo / 40
 let tstop = 1008 * tlo
-tran $&tstep $&tstop 0 10p
+tran $&tstep $&tstop 0 25p
 
 let vfinal = v(vdd)[length(v(vdd)) - 1]
 let half = vfinal / 2

@@ -86,7 +86,7 @@ set num_threads=1
 * An XSPICE device drops trtol to 1, which doubles the run time. The chain
 * bench runs at the default of 7, and so does this one.
 set xtrtol=7
-save vdd trim_clk l_done bbi_p bbi_n bbq_p bbq_n
+save vdd trim_clk l_done l_search bbi_p bbi_n bbq_p bbq_n
 + xdut.xlo.lo_ip xdut.xlo.lo_in xdut.xlo.lo_qp xdut.xlo.lo_qn
 + l_code_i5 l_code_i4 l_code_i3 l_code_i2 l_code_i1 l_code_i0
 + l_code_q5 l_code_q4 l_code_q3 l_code_q2 l_code_q1 l_code_q0
@@ -111,6 +111,15 @@ meas tran pre_i avg vbi from=400n to=500n
 meas tran pre_q avg vbq from=400n to=500n
 let offset_untrimmed_mv = max(abs(pre_i), abs(pre_q)) * 1e3
 
+* A d_cosim that cannot load its model only warns and drives every output
+* low, so the reset state is checked before the untrimmed offset is printed.
+let code_i_now = 32*v(l_code_i5) + 16*v(l_code_i4) + 8*v(l_code_i3) + 4*v(l_code_i2) + 2*v(l_code_i1) + v(l_code_i0)
+let code_q_now = 32*v(l_code_q5) + 16*v(l_code_q4) + 8*v(l_code_q3) + 4*v(l_code_q2) + 2*v(l_code_q1) + v(l_code_q0)
+meas tran reset_i find code_i_now at=450n
+meas tran reset_q find code_q_now at=450n
+meas tran reset_search find v(l_search) at=450n
+let reset_ok = (abs(reset_i - 32) lt 0.5) * (abs(reset_q - 32) lt 0.5) * (reset_search gt 0.5)
+
 * search time and the clock edge that ends it
 meas tran tdone when v(l_done)=0.5 rise=1
 let done_ns = (tdone - release) * 1e9
@@ -132,13 +141,15 @@ meas tran post_q avg vbq from=$&t_from to=$&t_to
 let offset_mv = max(abs(post_i), abs(post_q)) * 1e3
 
 * final codes
-let last = length(v(l_done)) - 1
-let code_i = 32*v(l_code_i5)[last] + 16*v(l_code_i4)[last] + 8*v(l_code_i3)[last]
-+ + 4*v(l_code_i2)[last] + 2*v(l_code_i1)[last] + v(l_code_i0)[last]
-let code_q = 32*v(l_code_q5)[last] + 16*v(l_code_q4)[last] + 8*v(l_code_q3)[last]
-+ + 4*v(l_code_q2)[last] + 2*v(l_code_q1)[last] + v(l_code_q0)[last]
+let last = length(code_i_now) - 1
+let code_i = code_i_now[last]
+let code_q = code_q_now[last]
 echo "trimmed codes: I $&code_i, Q $&code_q"
-echo "offset_untrimmed_mv = $&offset_untrimmed_mv"
+if reset_ok
+  echo "offset_untrimmed_mv = $&offset_untrimmed_mv"
+else
+  echo "trim logic not at mid-scale with search high during reset"
+end
 echo "offset_mv = $&offset_mv"
 echo "done_ns = $&done_ns"
 echo "done_edge = $&done_edge"

@@ -101,4 +101,5 @@ specification. Where the covering run is not built yet, the row says so and the 
        gives 0 mV while searching. The comparator reports high when the output is positive, and a
        trial bit is kept when it reports low. The search ends in [-10, 0) mV, and [-5, +5) mV after
        the half-step is removed.
-     - ``dac.half_step_mv`` and ``dac.dac_zero_mv`` at every corner, and ``offset_trimmed``.
+     - ``dac.half_step_mv`` (own row ``half_step_direction``, -6 to -4 mV, every corner),
+       ``dac.dac_step_mv`` (own row ``dac_step``), and ``offset_trimmed``.

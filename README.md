@@ -19,7 +19,37 @@ channels is removed before reception starts.
 
 ## Results
 
-RESULTS_TABLE
+All figures below come from the schematic (kit transistors with estimated wire loads), from one
+clean-clone run of `.ci/run` on 2026-12-20 (`signoff run signoff/downconverter.toml`): the three
+corners of the locked limits (tt; ss at 1.62 V and -40 C with high passives; ff at 1.98 V and 125 C
+with low passives), with 8 fixed-seed mismatch samples at each corner where the row asks for them.
+Nothing here is extracted yet, and the real-number model is not written yet.
+
+| Row | Limit | Worst | Where | Typical |
+|---|---|---|---|---|
+| Image rejection of the chain, every corner and sample | at least 30 dB | 39.8 dB | ss_cold, sample 2 | 66.9 dB |
+| I/Q phase error | at most 2.5 deg | 0.96 deg | ss_cold, sample 1 | 0.025 deg |
+| I/Q gain mismatch | at most 0.3 dB | 0.18 dB | ss_cold, sample 2 | 0.007 dB |
+| Conversion gain | at least 18 dB | 19.26 dB | ss_cold, sample 7 | 20.95 dB |
+| Supply current, tt | at most 14 mA | 7.50 mA | tt | 7.50 mA |
+| Offset after trim, every corner and sample | at most 20 mV | 5.34 mV | tt, sample 6 | 5.02 mV |
+| Offset before trim (printed) | none | 56.2 mV | tt, sample 3 | 0.02 mV |
+| Start-up from the supply ramp | at most 300 ns | 242 ns | ss_cold, sample 1 | 141 ns |
+| Trim time after reset release | at most 640 ns | 531 ns | every run | 531 ns |
+| Differential phase margin, LO running or stopped | at least 55 deg | 59.0 deg | ff_hot | 64.4 deg |
+| Common-mode phase margin | at least 55 deg | 62.4 deg | ff_hot | 66.0 deg |
+| TIA closed-loop bandwidth | at least 7 MHz | 17.6 MHz | ss_cold | 21.2 MHz |
+| DAC trial residual 65 ns after a 160 mV step (own row) | at most 3 mV | 2.14 mV | tt | 2.14 mV |
+
+The noise figure is a stretch row and is missed: 29.1 dB estimated at tt from .noise with the switches frozen, against 12 dB (see doc/failures/noise_figure.rst). The rows for the model, the trim
+logic's own bench and flow, and the extracted core stand in `signoff/pending` with the parts that
+are not built yet.
+
+![Baseband outputs at tt](doc/img/chain_tt.png)
+
+The chain bench takes about 4.3 CPU-minutes and the trim bench about 7 at tt on an idle core
+(`signoff sim ... --samples 0`, one thread). The whole CI run took CI_WALL on 8 cores, over the
+30-minute aim, mostly in the 27 trim runs.
 
 ## Use
 

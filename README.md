@@ -32,16 +32,19 @@ Nothing here is extracted yet, and the real-number model is not written yet.
 | I/Q gain mismatch | at most 0.3 dB | 0.18 dB | ss_cold, sample 2 | 0.007 dB |
 | Conversion gain | at least 18 dB | 19.26 dB | ss_cold, sample 7 | 20.95 dB |
 | Supply current, tt | at most 14 mA | 7.50 mA | tt | 7.50 mA |
-| Offset after trim, every corner and sample | at most 20 mV | 5.34 mV | tt, sample 6 | 5.02 mV |
+| Offset after trim, every corner and sample | at most 20 mV | 6.49 mV | ff_hot, sample 1 | 5.02 mV |
 | Offset before trim (printed) | none | 56.2 mV | tt, sample 3 | 0.02 mV |
-| Start-up from the supply ramp | at most 300 ns | 242 ns | ss_cold, sample 1 | 141 ns |
+| Start-up from the supply ramp | at most 300 ns | 249 ns | ss_cold, sample 7 | 141 ns |
 | Trim time after reset release | at most 640 ns | 531 ns | every run | 531 ns |
 | Differential phase margin, LO running or stopped | at least 55 deg | 59.0 deg | ff_hot | 64.4 deg |
 | Common-mode phase margin | at least 55 deg | 62.4 deg | ff_hot | 66.0 deg |
 | TIA closed-loop bandwidth | at least 7 MHz | 17.6 MHz | ss_cold | 21.2 MHz |
 | DAC trial residual 65 ns after a 160 mV step (own row) | at most 3 mV | 2.14 mV | tt | 2.14 mV |
+| Half-step when search rises (own row) | -6 to -4 mV | -4.89 mV | ss_cold | -4.98 mV |
+| Worst duty-cycle error of the gate phases (own row) | at most 3% | 1.46% | ff_hot | 0.49% |
 
-The noise figure is a stretch row and is missed: 29.1 dB estimated at tt from .noise with the switches frozen, against 12 dB (see doc/failures/noise_figure.rst). The rows for the model, the trim
+The noise figure is a stretch row and is missed: 25.9 to 29.4 dB over the corners (29.1 dB at tt), estimated from .noise with the switches
+frozen, against 12 dB (see doc/failures/noise_figure.rst). The rows for the model, the trim
 logic's own bench and flow, and the extracted core stand in `signoff/pending` with the parts that
 are not built yet.
 

@@ -51,7 +51,7 @@ are not built yet.
 ![Baseband outputs at tt](doc/img/chain_tt.png)
 
 The chain bench takes about 4.3 CPU-minutes and the trim bench about 7 at tt on an idle core
-(`signoff sim ... --samples 0`, one thread). The whole CI run took CI_WALL on 8 cores, over the
+(`signoff sim ... --samples 0`, one thread). The whole CI run took 62 minutes (3721 s) on 8 cores, over the
 30-minute aim, mostly in the 27 trim runs.
 
 ## Use

@@ -70,7 +70,8 @@ mismatch samples, on the schematic.
 .. figure:: img/chain_tt.png
 
    Baseband outputs of the chain bench at tt over the recorded period, with a 5 mV peak RF tone at
-   fLO + fLO/256. Schematic. Drawn by ``python3 -m measure.plots`` from the chain run folder.
+   fLO + fLO/256. Schematic, from the tt chain run of the clean-clone CI run that the README's
+   results table also comes from. Drawn by ``python3 -m measure.plots`` from that run folder.
 
 Budget
 ------

@@ -54,3 +54,37 @@ def read_values(path, names):
     if absent := [name for name in names if name not in found]:
         raise RecordError(f"{path} prints no {', '.join(absent)}")
     return found
+
+
+def read_signoff_values(path):
+    """Rows of the values.csv that a signoff run leaves: row, where, value, unit, netlist.
+
+    Each row comes back as a dict with the value as a float; a missing file, a missing column,
+    an empty table or a value that is not a number fails.
+    """
+    path = Path(path)
+    if not path.is_file():
+        raise RecordError(f"{path} is missing")
+    lines = [line for line in path.read_text(errors="replace").splitlines() if line.strip()]
+    if not lines:
+        raise RecordError(f"{path} is empty")
+
+    header = [name.strip().lower() for name in lines[0].split(",")]
+    needed = ["row", "where", "value", "unit", "netlist"]
+    if absent := [name for name in needed if name not in header]:
+        raise RecordError(f"{path} has no column {', '.join(absent)}; its header is {lines[0]}")
+
+    rows = []
+    for number, line in enumerate(lines[1:], start=2):
+        fields = [field.strip() for field in line.split(",")]
+        if len(fields) != len(header):
+            raise RecordError(f"{path}:{number}: {len(fields)} fields, the header has {len(header)}")
+        entry = dict(zip(header, fields))
+        try:
+            entry["value"] = float(entry["value"])
+        except ValueError:
+            raise RecordError(f"{path}:{number}: not a number: {entry['value']}") from None
+        rows.append(entry)
+    if not rows:
+        raise RecordError(f"{path} holds no rows")
+    return rows

@@ -1,0 +1,41 @@
+"""Reading the values.csv that a signoff run leaves."""
+
+import pytest
+
+from measure.iq import RecordError
+from measure.records import read_signoff_values
+
+TABLE = """row,where,value,unit,netlist
+dac_step,tt sample 1,10.045721571,,schematic
+dac_step,tt sample 2,9.9261478837,,schematic
+lo_duty,ss_m40_1v62_rlow,0.824959,%,schematic
+"""
+
+
+def test_rows_come_back_with_float_values(tmp_path):
+    path = tmp_path / "values.csv"
+    path.write_text(TABLE)
+    rows = read_signoff_values(path)
+    assert [row["row"] for row in rows] == ["dac_step", "dac_step", "lo_duty"]
+    assert rows[1]["where"] == "tt sample 2"
+    assert rows[1]["value"] == pytest.approx(9.9261478837)
+    assert rows[2]["unit"] == "%"
+
+
+def test_missing_file_fails(tmp_path):
+    with pytest.raises(RecordError, match="missing"):
+        read_signoff_values(tmp_path / "values.csv")
+
+
+@pytest.mark.parametrize("text, message", [
+    ("", "empty"),
+    ("row,where,value,unit,netlist\n", "no rows"),
+    ("row,where,value\ndac_step,tt,1\n", "no column"),
+    ("row,where,value,unit,netlist\ndac_step,tt,oops,,schematic\n", "not a number"),
+    ("row,where,value,unit,netlist\ndac_step,tt,1.0\n", "fields"),
+])
+def test_garbled_tables_fail(tmp_path, text, message):
+    path = tmp_path / "values.csv"
+    path.write_text(text)
+    with pytest.raises(RecordError, match=message):
+        read_signoff_values(path)

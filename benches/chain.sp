@@ -43,9 +43,13 @@ rl_bbq bbq_p bbq_n 20k
 cl_cmp_i cmp_i 0 2f
 cl_cmp_q cmp_q 0 2f
 
+* trtol=14 runs in about two thirds of the time of the default 7 with the same
+* figures. KLU at 14 moved the gain at ss_cold by 0.021 dB (doc/accuracy.rst).
+.options trtol=14
 .tran 40p {150n + 1/fbb} 0 40p
 
 .control
+set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option numdgt=12

@@ -1,5 +1,4 @@
 balanced-iq comparator: decision delay and sign of small inputs
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../circuits/comparator.spice
 
 .param tclk={64/900e6}

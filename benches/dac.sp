@@ -1,11 +1,8 @@
 dac: trim DAC transfer through the amplifier, switches frozen, real source
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../circuits/mixer.spice
 .include ../circuits/tia.spice
 .include ../circuits/trim_dac.spice
 .include ../circuits/bias.spice
-
-.param vdd=1.8
 
 * the amplifiers have a supply of their own so that their current can be read
 vdd vdd 0 {vdd}

@@ -1,7 +1,5 @@
 lo: LO path from the bench source to the switch gates
-.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../circuits/lo_core.spice
-.param vdd=1.8
 
 vsup vdd 0 {vdd}
 

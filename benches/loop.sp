@@ -1,5 +1,4 @@
 loop: amplifier loop gains, closed-loop bandwidth and trial settling, switches frozen
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../circuits/mixer.spice
 .include ../circuits/tia.spice
 .include ../circuits/trim_dac.spice
@@ -9,8 +8,6 @@ loop: amplifier loop gains, closed-loop bandwidth and trial settling, switches f
 * cut, the differential one at the input gates and the common-mode one at the sense
 * node. Tian's method (series voltage probe, shunt current probe) keeps the loading of
 * both sides. Every probe is zero outside its own run.
-
-.param vdd=1.8
 
 vdd vdd 0 {vdd}
 

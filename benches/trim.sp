@@ -1,13 +1,12 @@
-trim: start-up, offset before and after the trim search, trim_sar through d_cosim
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+trim: offset before and after the trim search, trim_sar through d_cosim
 .include ../circuits/downconverter.spice
 
 .param flo=900e6
 .param tclk={64/flo}
-.param release=500n
+.param release={tclk/32}
 
-* supply ramp
-vdd vdd 0 pwl(0 0 100n {vdd})
+* Powered from the start. Start-up from the supply ramp is the startup bench's.
+vdd vdd 0 {vdd}
 
 * reference current: bandgap voltage across a kit resistor, copied into the pin
 vbg bg 0 1.2
@@ -27,7 +26,9 @@ rrf_n rf_n rf_mid 25
 rrf_mid rf_mid 0 10meg
 
 * The trim clock has its rising edges half a period after the multiples of
-* tclk, so the release at 500 ns falls 33 ns before an edge.
+* tclk, so the release falls 2.2 ns after a falling edge and 33 ns before a
+* rising one. The synchroniser holds mid-scale until the third rising edge at
+* 178 ns, and the chain settles from its operating point well before that.
 vclk trim_clk 0 pulse(0 {vdd} {tclk/2} 200p 200p {tclk/2-200p} {tclk})
 vrst rst_n 0 pwl(0 0 {release-100p} 0 {release+100p} {vdd})
 
@@ -46,8 +47,7 @@ abridge_out [d_code_i5 d_code_i4 d_code_i3 d_code_i2 d_code_i1 d_code_i0
 + l_code_q5 l_code_q4 l_code_q3 l_code_q2 l_code_q1 l_code_q0 l_search l_strobe l_done] logic_out
 .model logic_out dac_bridge out_low=0 out_high=1 t_rise=100p t_fall=100p
 
-* The logic is supplied from the ramping vdd, so its outputs swing between
-* the rails of that supply.
+* logic outputs at the rails
 bcode_i5 code_i5 0 v = v(vdd) * v(l_code_i5)
 bcode_i4 code_i4 0 v = v(vdd) * v(l_code_i4)
 bcode_i3 code_i3 0 v = v(vdd) * v(l_code_i3)
@@ -83,52 +83,88 @@ cl_cmp_q cmp_q 0 2f
 
 .control
 set num_threads=1
-* An XSPICE device drops trtol to 1, which doubles the run time. The chain
-* bench runs at the default of 7, and so does this one.
-set xtrtol=7
-save vdd trim_clk l_done l_search bbi_p bbi_n bbq_p bbq_n
-+ xdut.xlo.lo_ip xdut.xlo.lo_in xdut.xlo.lo_qp xdut.xlo.lo_qn
+* An XSPICE device drops trtol to 1, which doubles the run time. 14 gave the
+* same offsets as 7 at tt and ss_cold (doc/accuracy.rst).
+set xtrtol=14
+save vdd trim_clk strobe l_done l_search bbi_p bbi_n bbq_p bbq_n cmp_i cmp_q xdut.vcm
 + l_code_i5 l_code_i4 l_code_i3 l_code_i2 l_code_i1 l_code_i0
 + l_code_q5 l_code_q4 l_code_q3 l_code_q2 l_code_q1 l_code_q0
 
-* The print step is 40 points an LO period, for the start-up check below. A 25 ps
-* step limit gave the same offsets and start-up as 10 ps at ss_cold in half the time.
+* 542 LO periods: 40 ns after done at the 8th edge, then 24 whole periods
 let tlo = 1/900e6
 let tclk = 64 * tlo
 let tstep = tlo / 40
-let tstop = 1008 * tlo
+let tstop = 542 * tlo
 tran $&tstep $&tstop 0 25p
 
-let vfinal = v(vdd)[length(v(vdd)) - 1]
-let half = vfinal / 2
-let release = 500n
+let vhigh = v(vdd)[0]
+let half = vhigh / 2
+let release = tclk / 32
+
+* The codes hold 32 with search high until the first strobe, so the untrimmed
+* offset is read over the 90 LO periods before it. At ss_cold the outputs are
+* then within 0.05 mV of their settled level.
+let window_end = 156 * tlo
+let window_start = window_end - 100n
 
 let vbi = v(bbi_p) - v(bbi_n)
 let vbq = v(bbq_p) - v(bbq_n)
 
 * untrimmed offset, mid-scale with the half-step on
-meas tran pre_i avg vbi from=400n to=500n
-meas tran pre_q avg vbq from=400n to=500n
+meas tran pre_i avg vbi from=$&window_start to=$&window_end
+meas tran pre_q avg vbq from=$&window_start to=$&window_end
 let offset_untrimmed_mv = max(abs(pre_i), abs(pre_q)) * 1e3
 
-* A d_cosim that cannot load its model only warns and drives every output
-* low, so the reset state is checked before the untrimmed offset is printed.
+* Start state. The operating point can land on the amplifiers' second state
+* with both outputs high, so both output common modes must sit near vcm (14 mV
+* off at ss_cold in the working state) and hold still over the window. A
+* d_cosim that could not load its model drives every output low, so the codes
+* must read 32 with search high.
+meas tran cm_ref avg v(xdut.vcm) from=$&window_start to=$&window_end
+let window_mid = window_start + 50n
+let cm_i = (v(bbi_p) + v(bbi_n)) / 2
+let cm_q = (v(bbq_p) + v(bbq_n)) / 2
+meas tran cm_i_early avg cm_i from=$&window_start to=$&window_mid
+meas tran cm_i_late avg cm_i from=$&window_mid to=$&window_end
+meas tran cm_q_early avg cm_q from=$&window_start to=$&window_mid
+meas tran cm_q_late avg cm_q from=$&window_mid to=$&window_end
+let cm_error_mv = 1e3 * max(abs(cm_i_late - cm_ref), abs(cm_q_late - cm_ref))
+let cm_drift_mv = 1e3 * max(abs(cm_i_late - cm_i_early), abs(cm_q_late - cm_q_early))
 let code_i_now = 32*v(l_code_i5) + 16*v(l_code_i4) + 8*v(l_code_i3) + 4*v(l_code_i2) + 2*v(l_code_i1) + v(l_code_i0)
 let code_q_now = 32*v(l_code_q5) + 16*v(l_code_q4) + 8*v(l_code_q3) + 4*v(l_code_q2) + 2*v(l_code_q1) + v(l_code_q0)
-meas tran reset_i find code_i_now at=450n
-meas tran reset_q find code_q_now at=450n
-meas tran reset_search find v(l_search) at=450n
+meas tran reset_i find code_i_now at=$&window_end
+meas tran reset_q find code_q_now at=$&window_end
+meas tran reset_search find v(l_search) at=$&window_end
 let reset_ok = (abs(reset_i - 32) lt 0.5) * (abs(reset_q - 32) lt 0.5) * (reset_search gt 0.5)
+let cm_ok = (cm_error_mv lt 100) * (cm_drift_mv lt 2)
+echo "start state: output common modes $&cm_error_mv mV from vcm, drifting $&cm_drift_mv mV"
 
 * search time and the clock edge that ends it
 meas tran tdone when v(l_done)=0.5 rise=1
 let done_ns = (tdone - release) * 1e9
 let done_edge = 0
+let rising = floor((tstop - tclk / 2) / tclk) + 1
 let edge = 1
-while edge le 15
+while edge le rising
   meas tran tedge when v(trim_clk)=$&half rise=$&edge
   if (tedge gt release) and (tedge le tdone)
     let done_edge = done_edge + 1
+  end
+  let edge = edge + 1
+end
+
+* Each decision is registered at the falling edge after its strobe, so both
+* comparator outputs must be at a rail there, else a latch was left metastable.
+meas tran tstrobe when v(strobe)=$&half rise=1
+let undecided = 0
+let falling = floor(tstop / tclk)
+let edge = 1
+while edge le falling
+  meas tran tfall when v(trim_clk)=$&half fall=$&edge
+  if (tfall gt tstrobe) and (tfall le tdone + tclk / 2)
+    meas tran level_i find v(cmp_i) at=$&tfall
+    meas tran level_q find v(cmp_q) at=$&tfall
+    let undecided = undecided + (abs(level_i - half) lt 0.4 * vhigh) + (abs(level_q - half) lt 0.4 * vhigh)
   end
   let edge = edge + 1
 end
@@ -145,55 +181,13 @@ let last = length(code_i_now) - 1
 let code_i = code_i_now[last]
 let code_q = code_q_now[last]
 echo "trimmed codes: I $&code_i, Q $&code_q"
-if reset_ok
+if reset_ok * cm_ok * (undecided eq 0)
   echo "offset_untrimmed_mv = $&offset_untrimmed_mv"
+  echo "offset_mv = $&offset_mv"
 else
-  echo "trim logic not at mid-scale with search high during reset"
+  echo "search not trusted: reset state $&reset_ok, common modes $&cm_ok, undecided comparisons $&undecided"
 end
-echo "offset_mv = $&offset_mv"
 echo "done_ns = $&done_ns"
 echo "done_edge = $&done_edge"
-
-* Start-up on the uniform grid, one LO period a window. A window is good when
-* every gate passes above 90% and below 10% of vdd within it, and both output
-* common modes average within 10 mV of their level from 400 to 500 ns.
-let v90 = 0.9 * vfinal
-meas tran t90 when v(vdd)=$&v90 rise=1
-meas tran cm_i avg v(bbi_p) from=400n to=500n
-meas tran cm_j avg v(bbi_n) from=400n to=500n
-meas tran cm_q avg v(bbq_p) from=400n to=500n
-meas tran cm_r avg v(bbq_n) from=400n to=500n
-let final_i = (cm_i + cm_j) / 2
-let final_q = (cm_q + cm_r) / 2
-
-* linearize starts a new plot, so the levels go along as variables
-set t90 = "$&t90"
-set final_i = "$&final_i"
-set final_q = "$&final_q"
-linearize vdd xdut.xlo.lo_ip xdut.xlo.lo_in xdut.xlo.lo_qp xdut.xlo.lo_qn bbi_p bbi_n bbq_p bbq_n
-let n = length(time)
-let w = 40
-let count = vector(n) + 1
-let t = time[w, n - 1]
-let gates_good = vector(n - w) * 0 + 1
-foreach gate xdut.xlo.lo_ip xdut.xlo.lo_in xdut.xlo.lo_qp xdut.xlo.lo_qn
-  let high = avg(v($gate) gt 0.9 * v(vdd)) * count
-  let low = avg(v($gate) lt 0.1 * v(vdd)) * count
-  let gates_good = gates_good * ((high[w, n - 1] - high[0, n - 1 - w]) gt 0)
-  let gates_good = gates_good * ((low[w, n - 1] - low[0, n - 1 - w]) gt 0)
-end
-let cmsum_i = avg((v(bbi_p) + v(bbi_n)) / 2) * count
-let cmsum_q = avg((v(bbq_p) + v(bbq_n)) / 2) * count
-let cm_good = abs((cmsum_i[w, n - 1] - cmsum_i[0, n - 1 - w]) / w - $final_i) lt 0.01
-let cm_good = cm_good * (abs((cmsum_q[w, n - 1] - cmsum_q[0, n - 1 - w]) / w - $final_q) lt 0.01)
-let checked = (t gt $t90) * (t le 500n)
-let gates_bad = vecmax((1 - gates_good) * checked * t)
-let cm_bad = vecmax((1 - cm_good) * checked * t)
-let gates_ns = (max(gates_bad, $t90) - $t90) * 1e9
-let cm_ns = (max(cm_bad, $t90) - $t90) * 1e9
-let startup_ns = max(gates_ns, cm_ns)
-echo "start-up: gates $&gates_ns ns, common modes $&cm_ns ns (levels $final_i V, $final_q V)"
-
-echo "startup_ns = $&startup_ns"
 .endc
 .end

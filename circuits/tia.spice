@@ -90,10 +90,14 @@ cbottom_p out_p vss 5.8f
 * wide and long for a 0.2% match, which the bandwidth match needs
 xfb_p out_p in_p vss sky130_fd_pr__res_high_po w=5.73 l=19.91
 xfb_n out_n in_n vss sky130_fd_pr__res_high_po w=5.73 l=19.91
+* Drawn as 2 x 2 units of 24.85 um, because Magic's MIM generator stops at 30 um a
+* side. The model adds 0.15 um to a plate's width and length, so the units are a little
+* smaller than a quarter of the plate and still give its 5 pF.
 xfbcap_p in_p out_p sky130_fd_pr__cap_mim_m3_1 w=49.85 l=49.85
 xfbcap_n in_n out_n sky130_fd_pr__cap_mim_m3_1 w=49.85 l=49.85
 
 * input shunt, two halves with opposite plates to stay balanced
+* each drawn as 3 x 3 units of 28.72 um, which give its 15 pF in the same way
 xshunt_a in_p in_n sky130_fd_pr__cap_mim_m3_1 w=86.45 l=86.45
 xshunt_b in_n in_p sky130_fd_pr__cap_mim_m3_1 w=86.45 l=86.45
 

@@ -2,9 +2,12 @@ Design review
 =============
 
 The plan was reviewed before design work by reading and short hand calculations, with no circuit
-simulation. Each row below is a case that broke the plan as first written, the change made to the
-plan, and the run that now covers it. Rows 9 to 11 come from a second reading of the plan and
-specification. Where the covering run is not built yet, the row says so and the part stands in
+simulation. Each row below is a case that broke the plan or the design, the change that was made,
+and the run that now covers it. Rows 1 to 8 come from that first review and rows 16 to 18 from a
+second reading of the plan and specification. Rows 9 to 15 come from a review of the first cut,
+which was read as netlists, operating points and waveforms, run again from a clean clone, and
+measured at corners outside the three locked ones. Row 19 tracks the design's thinnest margin.
+Where the covering run is not built yet, the row says so and the part stands in
 ``signoff/pending``.
 
 .. list-table::
@@ -77,6 +80,72 @@ specification. Where the covering run is not built yet, the row says so and the 
      - Limiters are budgeted at 5 mA, 8.6 mA in all against 14 mA.
      - ``supply_current``.
    * - 9
+     - CI cannot finish on a 2-core machine. With the first cut's bench times (schematic, one
+       thread on an idle core) the 27 chain runs and 27 trim runs come to about 370 CPU-minutes,
+       about three hours on 2 cores against CI's 120-minute limit. A looser step limit does not
+       help (chain at 80 ps unchanged, trim at 50 ps 3% faster).
+     - serious
+     - The chain runs with KLU and trtol=14, which took 54% of its time with the same figures, and
+       xtrtol=14 took 19% off the trim. Start-up moves to a bench of its own at the nominal
+       corners, so the 27 trim runs start powered and stop soon after done. The budgets are 220
+       CPU-minutes for the schematic, 240 with the extracted core, and 260 with the model and the
+       flow. A 2-core CI machine stays at risk with the locked samples.
+     - The estimated CI cost table in the README (CPU time of one run of each bench at tt on an
+       idle core, times the runs that ``make check`` makes), at or under 220 CPU-minutes.
+   * - 10
+     - lo_core cannot be drawn as designed. The polyphase resistors were res_high_po at 6 and 4 um,
+       while the kit and Magic's generators offer only 0.35, 0.69, 1.41, 2.85 and 5.73 um.
+     - serious
+     - All eight resistors are at 5.73 um, with l setting the value (7.535 um for 500 ohm and
+       16.37 um for 1 kohm, from DC runs of the kit's model at tt). On the schematic the lo bench
+       moved the gate phase error by at most 0.002 degrees at the three locked corners.
+     - The lo bench after the change, and LVS of lo_core once it is drawn (``lo_core_layout`` is
+       pending).
+   * - 11
+     - The locked corners flatter conversion gain. The gain rests on the absolute value of Rf and
+       on the switches' on-resistance, and the locked corners pair slow transistors with high
+       passives and fast with low. The lowest-gain case (slow, hot, low supply, low passives) is
+       never run, and the margin at the locked corners is only 1.26 dB (19.26 dB worst at
+       ss_cold, chain bench on the schematic, CI run of 2026-12-20).
+     - serious
+     - Every crossing of the specification's ranges runs once outside CI. A miss is fixed at its
+       cause and then kept as a row or listed in ``signoff/pending``.
+     - ``doc/crossings.rst`` and ``make crossings`` (16 crossings, outside CI).
+   * - 12
+     - A planted fault for the model would never be caught. Once lo_core is simulated from its
+       layout, a change to its schematic (a polyphase capacitor, a limiter) changes nothing that
+       is simulated. A change to tia, trim_dac or comparator moves both channels alike, so image
+       rejection does not move.
+     - serious
+     - The fault goes into a block that stays a schematic and differs between the channels (one
+       channel's bias mirror), and bias is included in the model's block runs.
+     - image_rejection from the model, with the fault planted in one channel's bias mirror. The
+       model is not built yet (``model_bench`` and ``fault_circuit_model`` are pending).
+   * - 13
+     - The model bench and its fault overrun the budget. The model takes three runs, each with a
+       chain run to compare against, and the fault three more. On 2 cores the fault runs only
+       after the rows, with a core each.
+     - serious
+     - The comparison may use a gain-only chain with looser solver settings, checked once against
+       the chain bench to within 0.05 dB. The budget counts the fault's reruns.
+     - The gain-only comparison run and the estimated CI cost table. The model is not built yet
+       (``model_bench`` is pending).
+   * - 14
+     - ``make demo`` runs nine simulations, because ``signoff sim`` of the chain at tt also runs
+       the row's 8 mismatch samples.
+     - minor
+     - ``make demo`` passes ``--samples 0``.
+     - ``make demo``, which now runs one simulation.
+   * - 15
+     - The allowance for solver changes was tighter than the solver. KLU alone moved the phase
+       error at tt from 0.025 to 0.070 degrees (chain bench on the schematic), so no solver change
+       could stay within a 0.05 degree allowance.
+     - minor
+     - A solver or schedule change must keep gain and gain mismatch within 0.02 dB, phase error
+       within 0.1 degree, offsets within 0.5 mV and start-up within 5 ns of a reference run.
+     - ``doc/accuracy.rst``, which compares each solver or schedule change with a reference run at
+       tt and ss_cold.
+   * - 16
      - With the supply on and the LO stopped, every switch is off and the TIA input keeps only its
        30 pF. The feedback pole falls to about 2 MHz and the differential loop is left with a few
        degrees of margin, while every bench drove the LO.
@@ -85,7 +154,7 @@ specification. Where the covering run is not built yet, the row says so and the 
        bench adds the state with all switches off and reports the worst margin.
      - ``loop.pm_diff_off_deg`` and ``loop.pm_cm_off_deg`` (own rows ``pm_diff_lo_stopped`` and
        ``pm_cm_lo_stopped``, at least 55 degrees, every corner).
-   * - 10
+   * - 17
      - No load was defined for the baseband outputs, so stability was judged nearly unloaded. 2 pF
        on each output moves the common-mode loop's output pole and can cost about 14 degrees.
      - serious
@@ -93,7 +162,7 @@ specification. Where the covering run is not built yet, the row says so and the 
        differential. The chain, trim and loop benches carry the maximum load, and the loop bench
        also the minimum.
      - ``loop.pm_diff_deg`` and ``loop.pm_cm_deg`` are the worst over both loads.
-   * - 11
+   * - 18
      - The direction of the search half-step was not defined. With a +5 mV half-step, removing it
        after the search leaves -15 to -5 mV, and the trimmed offset can reach 27 mV.
      - serious
@@ -103,3 +172,12 @@ specification. Where the covering run is not built yet, the row says so and the 
        the half-step is removed.
      - ``dac.half_step_mv`` (own row ``half_step_direction``, -6 to -4 mV, every corner),
        ``dac.dac_step_mv`` (own row ``dac_step``), and ``offset_trimmed``.
+   * - 19
+     - The differential phase margin has the least room of any row, 59.0 degrees at ff_hot
+       against 55 (loop bench on the schematic, CI run of 2026-12-20). Extraction or a corner
+       outside the locked three can take those 4 degrees.
+     - minor
+     - The design aims at 57 degrees or more at every crossing. A crossing that takes it under 57
+       degrees is fixed at the cause.
+     - ``phase_margin_diff`` and ``pm_diff_lo_stopped`` at the locked corners, and
+       ``doc/crossings.rst``.

@@ -1,0 +1,217 @@
+Solver settings and their accuracy
+==================================
+
+The chain and trim benches set the cost of CI, and their cost comes from the LO edges and the
+truncation-error tolerance rather than from the step limit. We loosened the tolerance and moved the
+start-up out of the trim bench, and held every change to a reference run with the old settings on
+the same circuit. A change is kept only when it stays within these allowances of the reference:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Allowance
+   * - Conversion gain, I/Q gain mismatch
+     - 0.02 dB
+   * - I/Q phase error
+     - 0.1 degree
+   * - Offset before and after trim
+     - 0.5 mV
+   * - Start-up
+     - 5 ns
+
+Each run below is one bench at one corner with no mismatch sample, on the schematic of the first
+cut (commit 453aa3e, with the polyphase resistors at 6 and 4 um), made with
+``signoff sim signoff/downconverter.toml BENCH --corner CORNER --samples 0 -j 1`` in a checkout of
+that commit with only the bench's solver line or schedule changed. The CPU times were taken while
+other runs shared the machine, so they compare settings roughly and are not the CI cost, which the
+README gives from runs on idle cores.
+
+Chain
+-----
+
+The reference is the chain bench as it was, with ngspice's default sparse solver and trtol=7.
+The phase error moves by several hundredths of a degree with any change of settings, which is the
+solver's own floor at this step size. KLU at trtol=14 moved the gain at ss_cold by 0.021 dB, just
+outside the allowance, and trtol=10 and 12 moved the phase error or the gain mismatch too far, so
+the bench keeps the sparse solver and takes trtol=14 alone.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Settings
+     - Gain (dB)
+     - Gain mismatch (dB)
+     - Phase error (deg)
+     - CPU (s)
+     - Within allowance
+   * - tt
+     - sparse, trtol=7 (reference)
+     - 20.9469
+     - 0.0068
+     - 0.0253
+     - 248
+     -
+   * - tt
+     - KLU, trtol=14
+     - 20.9516
+     - 0.0037
+     - 0.0700
+     - 142
+     - yes
+   * - tt
+     - KLU, trtol=12
+     - 20.9444
+     - 0.0040
+     - 0.1128
+     - 155
+     - yes
+   * - tt
+     - sparse, trtol=14 (kept)
+     - 20.9509
+     - 0.0064
+     - 0.0745
+     - 163
+     - yes
+   * - ss_cold
+     - sparse, trtol=7 (reference)
+     - 20.0397
+     - 0.0007
+     - 0.1311
+     - 252
+     -
+   * - ss_cold
+     - KLU, trtol=7
+     - 20.0375
+     - 0.0020
+     - 0.1558
+     - 240
+     - yes
+   * - ss_cold
+     - KLU, trtol=10
+     - 20.0538
+     - 0.0069
+     - 0.0140
+     - 145
+     - no, phase error moved 0.117 deg
+   * - ss_cold
+     - KLU, trtol=12
+     - 20.0324
+     - 0.0249
+     - 0.0492
+     - 162
+     - no, gain mismatch moved 0.024 dB
+   * - ss_cold
+     - KLU, trtol=14
+     - 20.0606
+     - 0.0062
+     - 0.1108
+     - 171
+     - no, gain moved 0.021 dB
+   * - ss_cold
+     - sparse, trtol=14 (kept)
+     - 20.0541
+     - 0.0051
+     - 0.0802
+     - 180
+     - yes
+
+Trim and start-up
+-----------------
+
+The reference is the trim bench as it was: KLU with xtrtol=7, vdd ramped in 100 ns, reset released
+at 500 ns, and the run ending at 1120 ns. It measured start-up and both offsets in one run. The
+start-up now has the startup bench (the same ramp and window test, with the logic held in reset by
+tying its outputs), and the trim bench starts powered. Its reset is released 2.2 ns in, so the
+synchroniser holds mid-scale until the first strobe at 178 ns. The untrimmed offset is read over the
+100 ns before that strobe, and the run ends 673 ns in, 24 LO periods after the trimmed offset has
+settled.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Bench and settings
+     - Untrimmed offset (mV)
+     - Trimmed offset (mV)
+     - done (ns)
+     - Start-up (ns)
+     - CPU (s)
+   * - tt
+     - trim as it was (reference)
+     - 0.0162
+     - 5.0108
+     - 531.285
+     - 172.972
+     - 594
+   * - tt
+     - trim, powered, release at 2.2 ns, xtrtol=14 (kept)
+     - 0.0191
+     - 5.0622
+     - 531.280
+     -
+     - 274
+   * - tt
+     - the same with xtrtol=28
+     - 0.0191
+     - 5.0626
+     - 531.273
+     -
+     - 254
+   * - tt
+     - startup, KLU, trtol=7
+     -
+     -
+     -
+     - 172.972
+     - 277
+   * - tt
+     - startup, KLU, trtol=14 (kept)
+     -
+     -
+     -
+     - 173.028
+     - 233
+   * - ss_cold
+     - trim as it was (reference)
+     - 0.3747
+     - 5.2915
+     - 531.277
+     - 233.528
+     - 552
+   * - ss_cold
+     - trim, powered, release at 2.2 ns, xtrtol=14 (kept)
+     - 0.3412
+     - 5.3070
+     - 531.270
+     -
+     - 264
+   * - ss_cold
+     - the same with xtrtol=28
+     - 0.3408
+     - 5.3071
+     - 531.276
+     -
+     - 264
+   * - ss_cold
+     - startup, KLU, trtol=7
+     -
+     -
+     -
+     - 233.472
+     - 263
+   * - ss_cold
+     - startup, KLU, trtol=14 (kept)
+     -
+     -
+     -
+     - 233.556
+     - 233
+
+Every kept setting is within its allowance. The largest moves are 0.05 mV in the trimmed offset at
+tt, where the Q channel's last decision sits within a fraction of a millivolt of the comparator's
+threshold and ended one code lower, and 0.034 mV in the untrimmed offset at ss_cold, which is the
+outputs' remaining settling in the earlier read window. xtrtol=28 saved too little to be worth the
+looser tolerance. A trim run released one trim clock later (read window from 144 to 244 ns) gave
+the offsets of the kept one within 0.034 mV at both corners, with 12% more time to simulate.

@@ -9,9 +9,9 @@ chain: whole downconverter at mid-scale trim, LO and RF tone running
 
 vdd vdd 0 {vdd}
 
-* reference current: bandgap voltage across a kit resistor, copied into the pin
+* reference current: bandgap voltage across a kit resistor (120 kohm), copied into the pin
 vbg bg 0 1.2
-xrref bg bg_sense 0 sky130_fd_pr__res_high_po w=1 l=368
+xrref bg bg_sense 0 sky130_fd_pr__res_high_po w=1.41 l=519.475
 vsense bg_sense 0 0
 fref 0 iref vsense 1
 

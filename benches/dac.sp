@@ -8,9 +8,9 @@ dac: trim DAC transfer through the amplifier, switches frozen, real source
 vdd vdd 0 {vdd}
 vdd_tia vdd_tia 0 {vdd}
 
-* reference current: bandgap voltage across a kit resistor, copied into the pin
+* reference current: bandgap voltage across a kit resistor (120 kohm), copied into the pin
 vbg bg 0 1.2
-xrref bg bg_sense 0 sky130_fd_pr__res_high_po w=1 l=368
+xrref bg bg_sense 0 sky130_fd_pr__res_high_po w=1.41 l=519.475
 vsense bg_sense 0 0
 fref 0 iref vsense 1
 xbias iref vcm ib_tia_i ib_tia_q ib_dac_i ib_dac_q vdd 0 bias

@@ -85,13 +85,15 @@ Where the covering run is not built yet, the row says so and the part stands in
        about three hours on 2 cores against CI's 120-minute limit. A looser step limit does not
        help (chain at 80 ps unchanged, trim at 50 ps 3% faster).
      - serious
-     - The chain runs with KLU and trtol=14, which took 54% of its time with the same figures, and
-       xtrtol=14 took 19% off the trim. Start-up moves to a bench of its own at the nominal
-       corners, so the 27 trim runs start powered and stop soon after done. The budgets are 220
-       CPU-minutes for the schematic, 240 with the extracted core, and 260 with the model and the
-       flow. A 2-core CI machine stays at risk with the locked samples.
+     - The chain runs at trtol=14 and the trim at xtrtol=14 (KLU at trtol=14 was faster for the
+       chain but moved its gain at ss_cold by 0.021 dB). Start-up moves to a bench of its own at
+       the nominal corners, so the 27 trim runs start powered, release reset at once and stop 24
+       LO periods after the trimmed offset has settled. The budgets are 220 CPU-minutes for the
+       schematic, 240 with the extracted core, and 260 with the model and the flow. A 2-core CI
+       machine stays at risk with the locked samples.
      - The estimated CI cost table in the README (CPU time of one run of each bench at tt on an
-       idle core, times the runs that ``make check`` makes), at or under 220 CPU-minutes.
+       idle core, times the runs that ``make check`` makes), now about 210 CPU-minutes against 220,
+       and ``doc/accuracy.rst`` for each setting against a reference run.
    * - 10
      - lo_core cannot be drawn as designed. The polyphase resistors were res_high_po at 6 and 4 um,
        while the kit and Magic's generators offer only 0.35, 0.69, 1.41, 2.85 and 5.73 um.
@@ -110,7 +112,10 @@ Where the covering run is not built yet, the row says so and the part stands in
      - serious
      - Every crossing of the specification's ranges runs once outside CI. A miss is fixed at its
        cause and then kept as a row or listed in ``signoff/pending``.
-     - ``doc/crossings.rst`` and ``make crossings`` (16 crossings, outside CI).
+     - ``doc/crossings.rst`` and ``make crossings`` (16 crossings, outside CI). The gain misses 18 dB
+       at the three crossings with 1.62 V and low passives (16.91 dB worst), and the two attempts
+       that met it broke the trial-settling row at tt. The misses stand under ``crossed_corners``
+       in ``signoff/pending`` (``doc/failures/crossed_corner_gain.rst``).
    * - 12
      - A planted fault for the model would never be caught. Once lo_core is simulated from its
        layout, a change to its schematic (a polyphase capacitor, a limiter) changes nothing that
@@ -180,4 +185,5 @@ Where the covering run is not built yet, the row says so and the part stands in
      - The design aims at 57 degrees or more at every crossing. A crossing that takes it under 57
        degrees is fixed at the cause.
      - ``phase_margin_diff`` and ``pm_diff_lo_stopped`` at the locked corners, and
-       ``doc/crossings.rst``.
+       ``doc/crossings.rst``, whose lowest differential margin is 57.7 degrees (ff, 125 C, 1.62 V,
+       low passives), so no change was needed.

@@ -18,9 +18,9 @@ rows of that bench, which makes 50 chain runs and 50 trim runs. The netlist is t
 transistors with estimated wire loads).
 
 The configuration is kept outside ``signoff/`` because ``make check`` runs every configuration
-there and this one costs several CPU-hours. One chain run takes about 4.3 CPU-minutes and one trim
-run about 7, as measured with ``signoff sim`` at tt for README.md. It does not include the locked
-limits file, but its limits are those of the locked rows:
+there and this one costs several CPU-hours (one chain run takes about 2.4 CPU-minutes and one trim
+run about 4.5, see the README). It does not include the locked limits file, but its limits are
+those of the locked rows:
 
 .. list-table::
    :header-rows: 1
@@ -50,20 +50,13 @@ limits file, but its limits are those of the locked rows:
 Running it
 ----------
 
-``make montecarlo`` builds the trim logic (``make rtl``), runs the samples and then writes the
-table below. Its recipe is::
-
-    mkdir -p build; status=0; TIMEFORMAT='%U %S %R'; \
-    { time signoff run sweeps/montecarlo.toml --out build/montecarlo 2>&3 || status=1; } 3>&2 2> build/montecarlo.time; \
-    python3 -m measure.montecarlo build/montecarlo build/montecarlo.time || status=1; \
-    exit $status
-
-``time`` writes the user, system and wall seconds of the whole signoff run, its simulations
-included, on one line of ``build/montecarlo.time``. The file is kept outside the run folder
-because signoff empties that folder when it starts. The table is written even when signoff
-fails, because a sample beyond a limit is what we want to see in it, and the target then exits
-non-zero. ``measure.montecarlo`` reads ``build/montecarlo/spec/values.csv`` and the limits
-from the configuration, and replaces everything between the two marker comments in this file.
+``make montecarlo`` builds the trim logic (``make rtl``), runs
+``signoff run sweeps/montecarlo.toml --out build/montecarlo`` under bash's ``time``, and then runs
+``python3 -m measure.montecarlo build/montecarlo build/montecarlo.time``, which reads
+``build/montecarlo/spec/values.csv`` and the limits from the configuration and replaces everything
+between the two marker comments in this file. The time file is kept outside the run folder, because
+signoff empties that folder when it starts. The table is written even when signoff fails, because a
+sample beyond a limit is what we want to see in it, and the target then exits non-zero.
 
 Reading the table
 -----------------

@@ -35,7 +35,8 @@ raises the gain and slows this mode, so the two rows pull against each other.
 With the LO running, each pair of inputs is tied in the same sense for half of the LO period and
 crosswise for the other half, so the trim bench sees much less of this mode. At the crossing where
 the frozen state is slowest (ss, -40 C, 1.98 V, high passives, trial residual 11.3 mV in the loop
-bench) the trim bench with the LO running trimmed the offset to 5.58 mV.
+bench) the trim bench with the LO running trimmed the offset to 5.58 mV, and at ff, -40 C, 1.98 V,
+high passives (19.8 mV in the loop bench) to 5.28 mV.
 
 Next step
 ---------

@@ -5,13 +5,12 @@ import json
 import math
 import sys
 import textwrap
-import tomllib
 from dataclasses import dataclass, field
 from datetime import datetime, timezone
 from pathlib import Path
 
 from .iq import RecordError
-from .records import read_signoff_values
+from .records import read_signoff_values, read_toml
 
 START = ".. crossings table start"
 END = ".. crossings table end"
@@ -62,12 +61,7 @@ def read_config(path):
 
 def parse_config(path):
     path = Path(path)
-    if not path.is_file():
-        raise RecordError(f"{path} is missing")
-    try:
-        config = tomllib.loads(path.read_text())
-    except tomllib.TOMLDecodeError as error:
-        raise RecordError(f"{path}: {error}") from None
+    config = read_toml(path)
 
     corners = []
     for entry in config.get("corner", []):

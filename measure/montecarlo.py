@@ -7,13 +7,12 @@ import math
 import re
 import shlex
 import sys
-import tomllib
 from pathlib import Path
 
 import numpy as np
 
 from .iq import RecordError
-from .records import read_signoff_values
+from .records import read_signoff_values, read_toml
 
 CONFIG = Path("sweeps/montecarlo.toml")
 DOC = Path("doc/montecarlo.rst")
@@ -51,12 +50,7 @@ class Summary:
 def read_rows(path):
     """The rows of a configuration that ask for mismatch samples, and its corner names."""
     path = Path(path)
-    if not path.is_file():
-        raise RecordError(f"{path} is missing")
-    try:
-        config = tomllib.loads(path.read_text())
-    except tomllib.TOMLDecodeError as error:
-        raise RecordError(f"{path}: {error}") from None
+    config = read_toml(path)
 
     corners = {corner["name"] for corner in config.get("corner", [])}
     rows = []

@@ -1,6 +1,7 @@
 """Readers for what ngspice writes: wrdata tables and 'name = number' lines."""
 
 import re
+import tomllib
 from pathlib import Path
 
 import numpy as np
@@ -88,3 +89,14 @@ def read_signoff_values(path):
     if not rows:
         raise RecordError(f"{path} holds no rows")
     return rows
+
+
+def read_toml(path):
+    """A signoff configuration as a dict; a missing file or one that is not TOML fails."""
+    path = Path(path)
+    if not path.is_file():
+        raise RecordError(f"{path} is missing")
+    try:
+        return tomllib.loads(path.read_text())
+    except tomllib.TOMLDecodeError as error:
+        raise RecordError(f"{path}: {error}") from None

@@ -3,7 +3,7 @@
 import pytest
 
 from measure.iq import RecordError
-from measure.records import read_signoff_values
+from measure.records import read_signoff_values, read_toml
 
 TABLE = """row,where,value,unit,netlist
 dac_step,tt sample 1,10.045721571,,schematic
@@ -39,3 +39,19 @@ def test_garbled_tables_fail(tmp_path, text, message):
     path.write_text(text)
     with pytest.raises(RecordError, match=message):
         read_signoff_values(path)
+
+
+def test_configuration_reads_as_toml(tmp_path):
+    path = tmp_path / "x.toml"
+    path.write_text('kind = "models"\n[[corner]]\nname = "tt"\nvdd = 1.8\n')
+    config = read_toml(path)
+    assert config["corner"][0]["vdd"] == pytest.approx(1.8)
+
+
+def test_missing_or_garbled_configuration_fails(tmp_path):
+    with pytest.raises(RecordError, match="missing"):
+        read_toml(tmp_path / "x.toml")
+    path = tmp_path / "x.toml"
+    path.write_text("kind = \n")
+    with pytest.raises(RecordError):
+        read_toml(path)

@@ -113,8 +113,8 @@ Where the covering run is not built yet, the row says so and the part stands in
      - Every crossing of the specification's ranges runs once outside CI. A miss is fixed at its
        cause and then kept as a row or listed in ``signoff/pending``.
      - ``doc/crossings.rst`` and ``make crossings`` (16 crossings, outside CI). The gain misses 18 dB
-       at the three crossings with 1.62 V and low passives (16.91 dB worst), and the two attempts
-       that met it broke the trial-settling row at tt. The misses stand under ``crossed_corners``
+       at the three crossings with 1.62 V and low passives (16.91 dB worst), and the three attempts
+       that raised it broke the trial-settling row at tt or ss_cold. The misses stand under ``crossed_corners``
        in ``signoff/pending`` (``doc/failures/crossed_corner_gain.rst``).
    * - 12
      - A planted fault for the model would never be caught. Once lo_core is simulated from its

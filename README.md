@@ -58,8 +58,10 @@ The chain bench takes about 4.3 CPU-minutes and the trim bench about 7 at tt on 
 
 | Command | What it does |
 |---|---|
-| `make demo` | Simulates the whole chain at the typical corner and prints its figures |
+| `make demo` | One run of the whole chain at the typical corner, printing its figures (about 2.5 minutes) |
 | `make check` | Builds everything from source, runs the Python tests, runs `signoff run` on each configuration in `signoff/`, and prints `signoff/pending` |
+| `make crossings` | Outside CI: the short benches and one chain run at each of the 16 crossings of process, temperature, supply and passives, then the table in `doc/crossings.rst` (about 130 CPU-minutes) |
+| `make montecarlo` | Outside CI: 50 mismatch samples of the chain and the trim at tt, then the table in `doc/montecarlo.rst` (about 350 CPU-minutes) |
 
 `make check` is the project's test command, and `.ci/run` calls it after installing what it needs.
 
@@ -80,7 +82,8 @@ The chain bench takes about 4.3 CPU-minutes and the trim bench about 7 at tt on 
 | `circuits/` | One SPICE subcircuit per block, and the top level `downconverter.spice` |
 | `rtl/` | The trim search in SystemVerilog and its d_cosim wrapper |
 | `benches/` | ngspice decks, one per bench that signoff runs |
-| `measure/` | Python measurements used by the benches' post steps |
+| `measure/` | Python measurements used by the benches' post steps, and the tables of the sweeps |
 | `signoff/` | The configuration, the copy of the locked limits, and the pending list |
+| `sweeps/` | Configurations run outside CI: the crossed corners and the Monte Carlo run |
 | `tests/` | Python tests, with planted faults in `tests/faults/` |
-| `doc/` | Design review, datasheet and notes on design failures |
+| `doc/` | Design review, datasheet, crossings, Monte Carlo, solver accuracy and notes on design failures |

@@ -215,3 +215,100 @@ threshold and ended one code lower, and 0.034 mV in the untrimmed offset at ss_c
 outputs' remaining settling in the earlier read window. xtrtol=28 saved too little to be worth the
 looser tolerance. A trim run released one trim clock later (read window from 144 to 244 ns) gave
 the offsets of the kept one within 0.034 mV at both corners, with 12% more time to simulate.
+
+The final circuit
+-----------------
+
+After the polyphase resistors and the benches' reference resistor moved to kit widths, the chain
+was checked again at the same two corners against the default settings (sparse, trtol=7) on the
+final circuit. Here the kept setting misses the phase-error allowance at tt by 0.037 degrees.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Settings
+     - Gain (dB)
+     - Gain mismatch (dB)
+     - Phase error (deg)
+     - CPU (s)
+     - Within allowance
+   * - tt
+     - sparse, trtol=7 (reference)
+     - 20.9447
+     - 0.0004
+     - 0.0016
+     - 253
+     -
+   * - tt
+     - sparse, trtol=10
+     - 20.9450
+     - 0.0009
+     - 0.1034
+     - 213
+     - no, phase error moved 0.102 deg
+   * - tt
+     - sparse, trtol=12
+     - 20.9458
+     - 0.0007
+     - 0.0572
+     - 198
+     - yes
+   * - tt
+     - sparse, trtol=14, 20 ps step limit
+     - 20.9232
+     - 0.0007
+     - 0.0551
+     - 263
+     - no, gain moved 0.0215 dB
+   * - tt
+     - sparse, trtol=14 (kept, CI run)
+     - 20.9522
+     - 0.0047
+     - 0.1382
+     - 144
+     - no, phase error moved 0.137 deg
+   * - ss_cold
+     - sparse, trtol=7 (reference)
+     - 20.0722
+     - 0.0021
+     - 0.1411
+     - 259
+     -
+   * - ss_cold
+     - sparse, trtol=10
+     - 20.0883
+     - 0.0047
+     - 0.0207
+     - 179
+     - no, phase error moved 0.120 deg
+   * - ss_cold
+     - sparse, trtol=12
+     - 20.0752
+     - 0.0148
+     - 0.3202
+     - 213
+     - no, phase error moved 0.179 deg
+   * - ss_cold
+     - sparse, trtol=14, 20 ps step limit
+     - 20.0625
+     - 0.0038
+     - 0.1140
+     - 243
+     - yes
+   * - ss_cold
+     - sparse, trtol=14 (kept, CI run)
+     - 20.0818
+     - 0.0035
+     - 0.0803
+     - not timed
+     - yes
+
+The kept setting's figures come from the clean-clone ``.ci/run`` of 2026-12-21, and its CPU time at
+tt from the cost run of the README. The others were made with ``signoff sim`` as above. An exact Fourier integral of the solver's piecewise-linear waveform gave
+the same phase errors as the post step's resampled fit within 0.001 degrees, so the spread is in
+the simulated waveforms and not in the measurement. A phase error of 0.1 degrees at baseband is
+0.3 ps of switching time at the gates, and no setting cheaper than the default holds the gate
+edges that well at both corners, while the default costs about 50 CPU-minutes more in CI than the
+budget leaves. The bench keeps trtol=14, and the miss stands in ``signoff/pending`` as
+``solver_accuracy``. The spread is small against the 2.5 degree row (0.83 degrees worst in CI).

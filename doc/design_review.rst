@@ -149,7 +149,9 @@ Where the covering run is not built yet, the row says so and the part stands in
      - A solver or schedule change must keep gain and gain mismatch within 0.02 dB, phase error
        within 0.1 degree, offsets within 0.5 mV and start-up within 5 ns of a reference run.
      - ``doc/accuracy.rst``, which compares each solver or schedule change with a reference run at
-       tt and ss_cold.
+       tt and ss_cold. On the final circuit the chain's trtol=14 moved the phase error at tt by
+       0.137 degrees, and no cheaper setting held both corners, so that miss stands in
+       ``signoff/pending`` as ``solver_accuracy``.
    * - 16
      - With the supply on and the LO stopped, every switch is off and the TIA input keeps only its
        30 pF. The feedback pole falls to about 2 MHz and the differential loop is left with a few

@@ -20,39 +20,71 @@ channels is removed before reception starts.
 ## Results
 
 All figures below come from the schematic (kit transistors with estimated wire loads), from one
-clean-clone run of `.ci/run` on 2026-12-20 (`signoff run signoff/downconverter.toml`): the three
+clean-clone run of `.ci/run` on 2026-12-21 (`signoff run signoff/downconverter.toml`): the three
 corners of the locked limits (tt; ss at 1.62 V and -40 C with high passives; ff at 1.98 V and 125 C
 with low passives), with 8 fixed-seed mismatch samples at each corner where the row asks for them.
 Nothing here is extracted yet, and the real-number model is not written yet.
 
-| Row | Limit | Worst | Where | Typical |
+| Row | Limit | Worst | Where | Typical (tt) |
 |---|---|---|---|---|
-| Image rejection of the chain, every corner and sample | at least 30 dB | 39.8 dB | ss_cold, sample 2 | 66.9 dB |
-| I/Q phase error | at most 2.5 deg | 0.96 deg | ss_cold, sample 1 | 0.025 deg |
-| I/Q gain mismatch | at most 0.3 dB | 0.18 dB | ss_cold, sample 2 | 0.007 dB |
-| Conversion gain | at least 18 dB | 19.26 dB | ss_cold, sample 7 | 20.95 dB |
-| Supply current, tt | at most 14 mA | 7.50 mA | tt | 7.50 mA |
-| Offset after trim, every corner and sample | at most 20 mV | 6.49 mV | ff_hot, sample 1 | 5.02 mV |
-| Offset before trim (printed) | none | 56.2 mV | tt, sample 3 | 0.02 mV |
-| Start-up from the supply ramp | at most 300 ns | 249 ns | ss_cold, sample 7 | 141 ns |
-| Trim time after reset release | at most 640 ns | 531 ns | every run | 531 ns |
+| Image rejection of the chain, every corner | at least 30 dB | 55.3 dB | ff_hot | 58.2 dB |
+| I/Q phase error, every corner and sample | at most 2.5 deg | 0.83 deg | ss_cold, sample 5 | 0.14 deg |
+| I/Q gain mismatch, every corner and sample | at most 0.3 dB | 0.16 dB | ss_cold, sample 2 | 0.005 dB |
+| Conversion gain, every corner | at least 18 dB | 19.62 dB | ff_hot | 20.95 dB |
+| Supply current, tt | at most 14 mA | 7.49 mA | tt | 7.49 mA |
+| Offset after trim, every corner and sample | at most 20 mV | 7.47 mV | ss_cold, sample 7 | 5.06 mV |
+| Offset before trim (printed) | none | 56.3 mV | tt, sample 3 | 0.02 mV |
+| Start-up from the supply ramp (startup bench) | at most 300 ns | 233.5 ns | ss_cold | 172.9 ns |
+| Trim time after reset release | at most 640 ns | 531.3 ns | every corner | 531.3 ns |
 | Differential phase margin, LO running or stopped | at least 55 deg | 59.0 deg | ff_hot | 64.4 deg |
-| Common-mode phase margin | at least 55 deg | 62.4 deg | ff_hot | 66.0 deg |
-| TIA closed-loop bandwidth | at least 7 MHz | 17.6 MHz | ss_cold | 21.2 MHz |
+| Common-mode phase margin, LO running or stopped | at least 55 deg | 62.4 deg | ff_hot | 66.0 deg |
+| TIA closed-loop bandwidth | at least 7 MHz | 17.5 MHz | ss_cold | 21.2 MHz |
 | DAC trial residual 65 ns after a 160 mV step (own row) | at most 3 mV | 2.14 mV | tt | 2.14 mV |
-| Half-step when search rises (own row) | -6 to -4 mV | -4.89 mV | ss_cold | -4.98 mV |
-| Worst duty-cycle error of the gate phases (own row) | at most 3% | 1.46% | ff_hot | 0.49% |
+| Half-step when search rises (own row) | -6 to -4 mV | -4.87 mV | ss_cold | -4.98 mV |
+| Average DAC step (own row) | 9 to 11 mV | 9.89 mV | ff_hot | 9.98 mV |
+| Trim-clock edges from release to done (own row) | exactly 8 | 8 | every corner | 8 |
+| Worst duty-cycle error of the gate phases (own row) | at most 3% | 1.48% | ff_hot | 0.49% |
 
-The noise figure is a stretch row and is missed: 25.9 to 29.4 dB over the corners (29.1 dB at tt), estimated from .noise with the switches
-frozen, against 12 dB (see doc/failures/noise_figure.rst). The rows for the model, the trim
-logic's own bench and flow, and the extracted core stand in `signoff/pending` with the parts that
-are not built yet.
+The noise figure is a stretch row and is missed: 25.9 to 29.4 dB over the corners (29.1 dB at tt),
+estimated from .noise with the switches frozen, against 12 dB (see doc/failures/noise_figure.rst).
+The rows for the model, the trim logic's own bench and flow, and the extracted core stand in
+`signoff/pending` with the parts that are not built yet.
+
+Two sweeps run outside CI. `make crossings` runs the short benches and one chain run at each of the
+16 crossings of process, temperature, supply and passives (doc/crossings.rst, schematic). Every row holds
+there except two, which stand in `signoff/pending` under `crossed_corners`: the conversion gain
+falls to 16.9 dB at ss, 125 C, 1.62 V with low passives, and the loop bench's trial residual reaches
+19.8 mV in one frozen LO state at ff, -40 C, 1.98 V with high passives, although the trim bench
+with the LO running trims the offset to 5.3 mV there. `make montecarlo` runs 50 mismatch samples of the
+chain and the trim at tt (doc/montecarlo.rst, schematic), and every sample meets every row: phase error
+0.73 deg worst, gain mismatch 0.11 dB, image rejection 42.6 dB and trimmed offset 9.8 mV.
 
 ![Baseband outputs at tt](doc/img/chain_tt.png)
 
-The chain bench takes about 4.3 CPU-minutes and the trim bench about 7 at tt on an idle core
-(`signoff sim ... --samples 0`, one thread). The whole CI run took 62 minutes (3721 s) on 8 cores, over the
-30-minute aim, mostly in the 27 trim runs.
+## CI cost
+
+CI runs on the submitting machine, which may have only 2 cores, with a 120-minute limit, so its
+cost is counted in CPU-minutes. The table gives the CPU time (user + sys) of one run of each bench
+at tt with `signoff sim signoff/downconverter.toml BENCH --corner tt --samples 0 -j 1`, times the
+runs that `make check` makes of it. Chain, trim, startup and loop were measured together, five runs
+on the 8-core machine, and the three short benches while more runs shared it.
+
+| Bench | CPU-minutes a run | Runs in `make check` | CPU-minutes |
+|---|---|---|---|
+| chain | 2.40 | 27 (3 corners, and 8 samples at each) | 64.8 |
+| trim | 4.53 | 27 (3 corners, and 8 samples at each) | 122.2 |
+| startup | 3.20 | 3 | 9.6 |
+| loop | 1.92 | 6 (3 corners, and 3 more for the planted fault) | 11.5 |
+| noise | 0.19 | 3 | 0.6 |
+| lo | 0.19 | 3 | 0.6 |
+| dac | 0.11 | 3 | 0.3 |
+| Total | | | 209.6 |
+
+The comparator bench is not run by `make check`, because no row uses it. The estimate is within the
+220 CPU-minute budget but above the 180 that we aim at. The clean-clone `.ci/run` of 2026-12-21
+took 214 CPU-minutes (user + sys of the whole run) and 31 minutes (1875 s) of wall time on
+8 cores, so a 2-core machine should finish in about 110 minutes, close to CI's limit. The chain and
+trim settings and their accuracy are in doc/accuracy.rst.
 
 ## Use
 

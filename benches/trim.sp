@@ -25,10 +25,10 @@ rrf_p rf_p rf_mid 25
 rrf_n rf_n rf_mid 25
 rrf_mid rf_mid 0 10meg
 
-* The trim clock has its rising edges half a period after the multiples of
-* tclk, so the release falls 2.2 ns after a falling edge and 33 ns before a
-* rising one. The synchroniser holds mid-scale until the third rising edge at
-* 178 ns, and the chain settles from its operating point well before that.
+* The trim clock rises half a period after each multiple of tclk, so the
+* release at 2.2 ns comes 33 ns before its first rising edge. The synchroniser
+* holds mid-scale until the third rising edge at 178 ns, and the chain settles
+* from its operating point well before that.
 vclk trim_clk 0 pulse(0 {vdd} {tclk/2} 200p 200p {tclk/2-200p} {tclk})
 vrst rst_n 0 pwl(0 0 {release-100p} 0 {release+100p} {vdd})
 
@@ -116,8 +116,8 @@ meas tran pre_q avg vbq from=$&window_start to=$&window_end
 let offset_untrimmed_mv = max(abs(pre_i), abs(pre_q)) * 1e3
 
 * Start state. The operating point can land on the amplifiers' second state
-* with both outputs high, so both output common modes must sit near vcm (14 mV
-* off at ss_cold in the working state) and hold still over the window. A
+* with both outputs high, so both output common modes must sit near vcm (up to
+* 32 mV off at the crossings in the working state) and hold still over the window. A
 * d_cosim that could not load its model drives every output low, so the codes
 * must read 32 with search high.
 meas tran cm_ref avg v(xdut.vcm) from=$&window_start to=$&window_end

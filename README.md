@@ -82,7 +82,7 @@ on the 8-core machine, and the three short benches while more runs shared it.
 
 The comparator bench is not run by `make check`, because no row uses it. The estimate is within the
 220 CPU-minute budget but above the 180 that we aim at. The clean-clone `.ci/run` of 2026-12-21
-took 214 CPU-minutes (user + sys of the whole run) and 31 minutes (1875 s) of wall time on
+took 211 CPU-minutes (user + sys of the whole run) and 30 minutes (1812 s) of wall time on
 8 cores, so a 2-core machine should finish in about 110 minutes, close to CI's limit. The chain and
 trim settings and their accuracy are in doc/accuracy.rst.
 

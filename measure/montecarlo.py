@@ -73,23 +73,6 @@ def read_rows(path):
     return rows, corners
 
 
-def read_values(path):
-    """values.csv of a run; a header alone (every run of every row failed) gives no rows."""
-    path = Path(path)
-    try:
-        return read_signoff_values(path)
-    except RecordError:
-        if not path.is_file():
-            raise
-        lines = [line for line in path.read_text(errors="replace").splitlines() if line.strip()]
-        if len(lines) != 1:
-            raise
-        header = {name.strip().lower() for name in lines[0].split(",")}
-        if not {"row", "where", "value", "unit", "netlist"} <= header:
-            raise
-        return []
-
-
 def samples_of(row, entries, corners):
     """Sample number to value for one row; a nominal entry or a repeated sample is garbled."""
     values = {}
@@ -283,7 +266,7 @@ def main(argv=None):
     try:
         rows, corners = read_rows(arguments.config)
         values_path = arguments.run / "spec" / "values.csv"
-        entries = read_values(values_path)
+        entries = read_signoff_values(values_path, allow_no_rows=True)
         time = read_time(arguments.time) if arguments.time else None
         if not arguments.doc.is_file():
             raise RecordError(f"{arguments.doc} is missing")

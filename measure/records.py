@@ -57,11 +57,12 @@ def read_values(path, names):
     return found
 
 
-def read_signoff_values(path):
+def read_signoff_values(path, allow_no_rows=False):
     """Rows of the values.csv that a signoff run leaves: row, where, value, unit, netlist.
 
     Each row comes back as a dict with the value as a float; a missing file, a missing column,
-    an empty table or a value that is not a number fails.
+    an empty table or a value that is not a number fails. A header with no rows (every run of
+    every row failed) fails too, unless allow_no_rows asks for an empty list.
     """
     path = Path(path)
     if not path.is_file():
@@ -86,7 +87,7 @@ def read_signoff_values(path):
         except ValueError:
             raise RecordError(f"{path}:{number}: not a number: {entry['value']}") from None
         rows.append(entry)
-    if not rows:
+    if not rows and not allow_no_rows:
         raise RecordError(f"{path} holds no rows")
     return rows
 

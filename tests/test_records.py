@@ -55,3 +55,11 @@ def test_missing_or_garbled_configuration_fails(tmp_path):
     path.write_text("kind = \n")
     with pytest.raises(RecordError):
         read_toml(path)
+
+
+def test_header_alone_gives_no_rows_only_when_asked(tmp_path):
+    path = tmp_path / "values.csv"
+    path.write_text("row,where,value,unit,netlist\n")
+    assert read_signoff_values(path, allow_no_rows=True) == []
+    with pytest.raises(RecordError, match="no rows"):
+        read_signoff_values(path)

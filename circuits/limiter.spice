@@ -3,7 +3,6 @@
 
 * input coupling, bottom plate on the polyphase side
 xcc gate in sky130_fd_pr__cap_mim_m3_1 w=6.9 l=6.9
-cb_in in vss 2f
 
 * gain stage, biased at its own trip point by rf
 * Low-threshold devices keep overdrive at the trip point at ss, 1.62 V and -40 C, where

@@ -32,13 +32,4 @@ xc2_qp out_qp mid_in sky130_fd_pr__cap_mim_m3_1 w=8.62 l=8.62
 xc2_in out_in mid_qn sky130_fd_pr__cap_mim_m3_1 w=8.62 l=8.62
 xc2_qn out_qn mid_ip sky130_fd_pr__cap_mim_m3_1 w=8.62 l=8.62
 
-* bottom plates (c1, metal3) to substrate, estimated wire loads
-cb1_ip in_qp vss 5f
-cb1_qp in_in vss 5f
-cb1_in in_qn vss 5f
-cb1_qn in_ip vss 5f
-cb2_ip mid_qp vss 2.5f
-cb2_qp mid_in vss 2.5f
-cb2_in mid_qn vss 2.5f
-cb2_qn mid_ip vss 2.5f
 .ends polyphase

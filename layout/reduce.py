@@ -1,0 +1,133 @@
+"""Parallel-device reduction of an extracted lo_core netlist, for simulation.
+
+Magic extracts every finger as its own transistor and keeps the shorted dummies at the ends of
+the limiter row. Fingers that share model, length, gate, bulk and the same pair of source/drain
+nets are merged into one instance with the widths, finger counts and junction areas summed, and
+devices whose terminals all sit on one net are dropped. Wiring capacitors and every other line
+pass through unchanged. Both steps leave the circuit the same, and they cut the transistor count
+of lo_core from about 360 to the schematic's 48, which halves the CPU time of the chain and trim
+benches.
+"""
+import argparse
+import re
+import sys
+from collections import OrderedDict
+
+MOS = re.compile(r"sky130_fd_pr__[np]fet_\w+")
+PASSIVE = re.compile(r"sky130_fd_pr__(res_\w+|cap_\w+)")
+SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
+
+
+class NetlistError(Exception):
+    pass
+
+
+def number(text):
+    match = re.fullmatch(r"([-+]?[0-9.]+(?:e[-+]?[0-9]+)?)(meg|[fpnumkg])?", text.lower())
+    if not match:
+        raise NetlistError(f"not a number: {text}")
+    return float(match.group(1)) * SCALE.get(match.group(2), 1.0)
+
+
+def parameters(fields, line):
+    values = {}
+    for field in fields:
+        if "=" not in field:
+            raise NetlistError(f"unexpected field {field!r} in: {line}")
+        key, value = field.split("=", 1)
+        values[key.lower()] = value
+    return values
+
+
+def reduce_netlist(text):
+    """Returns (reduced text, transistors read, transistors written, dummies dropped)."""
+    lines = text.splitlines()
+    if not any(line.lower().startswith(".subckt") for line in lines):
+        raise NetlistError("no .subckt in the netlist")
+    if not any(line.lower().startswith(".ends") for line in lines):
+        raise NetlistError("no .ends in the netlist")
+
+    groups = OrderedDict()
+    kept = []
+    slot = None
+    read = dropped = 0
+    for line in lines:
+        fields = line.split()
+        if not fields or not fields[0].upper().startswith("X"):
+            kept.append(line)
+            continue
+
+        models = [field for field in fields if MOS.fullmatch(field)]
+        if not models:
+            passives = [index for index, field in enumerate(fields) if PASSIVE.fullmatch(field)]
+            if not passives:
+                raise NetlistError(f"unknown device: {line}")
+            if len(set(fields[1:passives[0]])) == 1:
+                dropped += 1
+                continue
+            kept.append(line)
+            continue
+
+        read += 1
+        model = models[0]
+        index = fields.index(model)
+        if index != 5:
+            raise NetlistError(f"a transistor needs drain, gate, source and bulk: {line}")
+        drain, gate, source, bulk = fields[1:5]
+        values = parameters(fields[6:], line)
+        for key in ("w", "l"):
+            if key not in values:
+                raise NetlistError(f"no {key} in: {line}")
+        if drain == gate == source == bulk:
+            dropped += 1
+            continue
+
+        key = (model, frozenset((drain, source)), gate, bulk, values["l"])
+        if key not in groups:
+            groups[key] = {"drain": drain, "source": source, "w": 0.0, "nf": 0,
+                           "ad": 0.0, "as": 0.0, "pd": 0.0, "ps": 0.0}
+            if slot is None:
+                slot = len(kept)
+                kept.append(None)
+        group = groups[key]
+        fingers = int(number(values.get("nf", "1")))
+        group["w"] += number(values["w"])
+        group["nf"] += fingers
+        same = drain == group["drain"]
+        for mine, theirs in (("ad", "as"), ("pd", "ps")):
+            first = number(values.get(mine, "0"))
+            second = number(values.get(theirs, "0"))
+            group[mine] += first if same else second
+            group[theirs] += second if same else first
+
+    merged = []
+    for count, ((model, _, gate, bulk, length), group) in enumerate(groups.items()):
+        merged.append(
+            f"XR{count} {group['drain']} {gate} {group['source']} {bulk} {model} "
+            f"w={group['w']:.6g} l={length} nf={group['nf']} "
+            f"ad={group['ad']:.6g} as={group['as']:.6g} pd={group['pd']:.6g} ps={group['ps']:.6g}")
+    if slot is not None:
+        kept[slot:slot + 1] = merged
+    return "\n".join(kept) + "\n", read, len(merged), dropped
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("extracted", help="netlist from signoff extract")
+    parser.add_argument("reduced", help="netlist to write")
+    args = parser.parse_args(argv)
+    try:
+        with open(args.extracted) as handle:
+            text = handle.read()
+        reduced, read, written, dropped = reduce_netlist(text)
+    except (OSError, NetlistError) as error:
+        sys.exit(f"error: {error}")
+    header = (f"* Generated by layout/reduce.py from {args.extracted}: parallel fingers merged, "
+              f"shorted dummies dropped ({read} transistors in, {written} out, {dropped} dummies)\n")
+    with open(args.reduced, "w") as handle:
+        handle.write(header + reduced)
+    print(f"wrote {args.reduced}: {read} transistors in, {written} out, {dropped} dummies dropped")
+
+
+if __name__ == "__main__":
+    main()

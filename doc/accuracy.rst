@@ -312,3 +312,80 @@ the simulated waveforms and not in the measurement. A phase error of 0.1 degrees
 edges that well at both corners, while the default costs about 50 CPU-minutes more in CI than the
 budget leaves. The bench keeps trtol=14, and the miss stands in ``signoff/pending`` as
 ``solver_accuracy``. The spread is small against the 2.5 degree row (0.83 degrees worst in CI).
+
+The reduced extraction
+----------------------
+
+Since lo_core is drawn, the benches simulate its extraction with the parallel fingers merged and
+the shorted dummies dropped (doc/layout.rst). The reduced netlist was held to the same allowances
+against Magic's extraction as it stands, with one run of each bench at tt, made with
+``signoff sim signoff/downconverter.toml BENCH --corner tt --samples 0 -j 1`` (and the lo bench
+through ``signoff run signoff/lo_core.toml``) on the layout of commit c25ab6c. The unreduced runs
+used the same configurations without the ``extracted`` key. The CPU times were taken with two or
+three runs sharing the machine.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Figure
+     - Full extraction
+     - Reduced
+     - Within allowance
+   * - chain
+     - Gain (dB)
+     - 20.892
+     - 20.944
+     - no (0.052 dB)
+   * - chain
+     - Gain mismatch (dB)
+     - 0.0110
+     - 0.0051
+     - yes
+   * - chain
+     - Phase error (deg)
+     - 0.111
+     - 0.237
+     - no (0.126 deg)
+   * - chain
+     - CPU (s)
+     - 232
+     - 110
+     -
+   * - trim
+     - Offset before and after trim (mV)
+     - 0.019, 5.023
+     - 0.019, 5.027
+     - yes
+   * - trim
+     - CPU (s)
+     - 506
+     - 229
+     -
+   * - startup
+     - Start-up (ns)
+     - 173
+     - 173
+     - yes
+   * - startup
+     - CPU (s)
+     - 392
+     - 187
+     -
+   * - lo
+     - Gate I/Q error at tt, ss_cold, ff_hot (deg)
+     - 0.3375, 0.1557, 0.1762
+     - 0.3374, 0.1497, 0.1753
+     - yes
+
+The gate phases agree, and the offsets and start-up agree. The gain moves because the kit's
+transistor model scales its threshold shift with the instance width: a 5 um finger and a 70 um
+device of 14 fingers get different shifts, and in a single-device run at tt, 1.25 V of gate drive
+and 50 mV across, 14 separate fingers of 5 um conducted 2.7% less than one instance of 70 um with
+nf=14. That is 2.7% of the switches' on-resistance, which moves the gain by the 0.05 dB seen. The
+schematic has always written the switches as one instance with nf, so the reduced netlist follows
+the schematic's convention. The phase error moves by about as much as the chain's trtol=14 moves
+it on the schematic (above), while the lo bench, which measures the gates more finely, sees no
+change. The full extraction costs about twice the CPU time and would take CI to about 370
+CPU-minutes, so the benches keep the reduced netlist, and the two misses stand in
+``signoff/pending`` as ``extraction_reduction``.

@@ -7,9 +7,10 @@ phases for two double-balanced passive NMOS mixers. Each mixer works into a full
 transimpedance amplifier, and a 6-bit current DAC at each amplifier input removes the DC offset at
 start-up under a successive-approximation search.
 
-Every figure below states the run that made it. Schematic figures come from ngspice on the
-hand-written netlists with estimated wire loads. No figure here comes from an extracted layout or
-from the model yet, because neither exists.
+Every figure below states the run that made it. lo_core (the polyphase network, the limiters and
+the mixer switches) is simulated from its extracted layout, and the other blocks from their
+hand-written netlists with estimated wire loads. No figure here comes from the model yet, because
+it is not written yet.
 
 Pins
 ----
@@ -64,14 +65,27 @@ Performance
 -----------
 
 The measured rows, each with its limit, worst case and typical value, are the results table of
-the README. They come from one clean-clone run of ``.ci/run`` over the three corners and the fixed
-mismatch samples, on the schematic.
+the README. They come from one run of ``signoff run signoff/downconverter.toml`` over the three
+corners and the fixed mismatch samples, with the extracted lo_core.
 
 .. figure:: img/chain_tt.png
 
    Baseband outputs of the chain bench at tt over the recorded period, with a 5 mV peak RF tone at
-   fLO + fLO/256. Schematic, from the tt chain run of the clean-clone CI run that the README's
+   fLO + fLO/256. Extracted lo_core, from the tt chain run of the signoff run that the README's
    results table also comes from. Drawn by ``python3 -m measure.plots`` from that run folder.
+
+Layout
+------
+
+lo_core is 126 x 132.7 um (16,720 um2), with 854 fF of extracted wiring capacitance. The LO enters
+at the bottom edge, and the RF and baseband pins leave at the top (doc/layout.rst).
+
+.. figure:: img/lo_core.png
+   :width: 480
+
+   lo_core as drawn by ``layout/lo_core.tcl``: the polyphase network at the bottom, the limiter row
+   with its three dummies, and the two mixers at the top. Drawn by ``layout/picture.py`` from the
+   GDS that ``make layout`` builds.
 
 Budget
 ------

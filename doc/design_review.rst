@@ -6,7 +6,9 @@ simulation. Each row below is a case that broke the plan or the design, the chan
 and the run that now covers it. Rows 1 to 8 come from that first review and rows 16 to 18 from a
 second reading of the plan and specification. Rows 9 to 15 come from a review of the first cut,
 which was read as netlists, operating points and waveforms, run again from a clean clone, and
-measured at corners outside the three locked ones. Row 19 tracks the design's thinnest margin.
+measured at corners outside the three locked ones. Row 19 tracks the design's thinnest margin,
+row 20 came from putting the drawn lo_core back into the chain, and row 21 tracks the phase
+error's spread at ss_cold.
 Where the covering run is not built yet, the row says so and the part stands in
 ``signoff/pending``.
 
@@ -189,3 +191,28 @@ Where the covering run is not built yet, the row says so and the part stands in
      - ``phase_margin_diff`` and ``pm_diff_lo_stopped`` at the locked corners, and
        ``doc/crossings.rst``, whose lowest differential margin is 57.7 degrees (ff, 125 C, 1.62 V,
        low passives), so no change was needed.
+   * - 20
+     - The extracted lo_core doubles the CPU time of the chain, trim and start-up runs. Magic
+       extracts every finger as a transistor and keeps the dummies, 322 transistors against the
+       schematic's 48, and one run of each at tt took 3.85, 8.36 and 6.50 CPU-minutes, which
+       would take CI to about 370 CPU-minutes against a budget of 240.
+     - serious
+     - ``make layout`` merges parallel fingers and drops the shorted dummies
+       (``layout/reduce.py``), and signoff simulates that netlist through its ``extracted`` key,
+       after checking that it matches the schematic and holds Magic's capacitance. Against the
+       full extraction it moves the chain's gain by 0.052 dB and its phase error by 0.126 degree,
+       over the allowances for a solver change, and that stands in ``signoff/pending``.
+     - The CI cost table in the README, and doc/accuracy.rst for the reduced netlist against the
+       full one.
+   * - 21
+     - At ss_cold the phase error spreads about twice as far as the budget allows. In 40 mismatch
+       samples of the chain with the extracted lo_core its signed sigma is 0.75 degrees (0.94 with
+       the schematic lo_core) and its worst sample 1.91 degrees, so the mean plus three sigma is
+       2.5 degrees, on the limit. The budget gave the gates and the baseband 0.54 degrees of sigma
+       together.
+     - serious
+     - None made yet. Every sample meets the row, and the cause has to be found first with
+       mismatch in one block at a time (limiters, polyphase network, amplifiers), which has not
+       been run.
+     - ``phase_error`` (8 samples at each corner in CI) and ``sweeps/montecarlo_ss_cold.toml``
+       (doc/montecarlo.rst).

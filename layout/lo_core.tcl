@@ -264,7 +264,7 @@ proc polyphase_draw {} {
     pin in_qn m3 [expr {$xc - 10.5}] 0 [expr {$xc - 9.5}] [expr {$low2 + 0.25}]
 }
 
-# Limiter cell and the dummy that ends the limiter row
+# Limiter cell, and the dummy that stands at the ends and the middle of the limiter row
 
 # rail centres and cell height
 set limiter_vss_low 8.6
@@ -581,8 +581,8 @@ proc limiter_draw {} {
     pin vss m2 0 [expr {$limiter_vss_high - 0.5}] 14.0 [expr {$limiter_vss_high + 0.5}]
 }
 
-# The dummy repeats the limiter's devices, rails and outline at both ends of
-# the row, so the outer limiters have the same neighbours as the inner ones.
+# The dummy repeats the limiter's devices, rails and outline, so that every
+# limiter in the row has a cell of the same shape on each side.
 # Every terminal sits on a rail, and netgen drops the devices as shorted.
 proc limiter_draw_dummy {} {
     global limiter_vss_low limiter_vdd limiter_vss_high

@@ -19,45 +19,75 @@ channels is removed before reception starts.
 
 ## Results
 
-All figures below come from the schematic (kit transistors with estimated wire loads), from one
-clean-clone run of `.ci/run` on 2026-12-21 (`signoff run signoff/downconverter.toml`): the three
-corners of the locked limits (tt; ss at 1.62 V and -40 C with high passives; ff at 1.98 V and 125 C
-with low passives), with 8 fixed-seed mismatch samples at each corner where the row asks for them.
-Nothing here is extracted yet, and the real-number model is not written yet.
+lo_core (the polyphase network, the limiters and the mixer switches) is simulated from its
+extracted layout, with parallel fingers merged (doc/layout.rst, doc/accuracy.rst). tia, trim_dac,
+comparator and bias are schematics (kit transistors with estimated wire loads), and the loop, dac
+and noise benches use the schematic mixer. The figures come from `signoff run
+signoff/downconverter.toml` on commit c25ab6c of 2026-12-21: the three corners of the locked limits
+(tt; ss at 1.62 V and -40 C with high passives; ff at 1.98 V and 125 C with low passives), with
+8 fixed-seed mismatch samples at each corner where the row asks for them. The real-number model is
+not written yet.
 
 | Row | Limit | Worst | Where | Typical (tt) |
 |---|---|---|---|---|
-| Image rejection of the chain, every corner | at least 30 dB | 55.3 dB | ff_hot | 58.2 dB |
-| I/Q phase error, every corner and sample | at most 2.5 deg | 0.83 deg | ss_cold, sample 5 | 0.14 deg |
-| I/Q gain mismatch, every corner and sample | at most 0.3 dB | 0.16 dB | ss_cold, sample 2 | 0.005 dB |
-| Conversion gain, every corner | at least 18 dB | 19.62 dB | ff_hot | 20.95 dB |
-| Supply current, tt | at most 14 mA | 7.49 mA | tt | 7.49 mA |
-| Offset after trim, every corner and sample | at most 20 mV | 7.47 mV | ss_cold, sample 7 | 5.06 mV |
-| Offset before trim (printed) | none | 56.3 mV | tt, sample 3 | 0.02 mV |
-| Start-up from the supply ramp (startup bench) | at most 300 ns | 233.5 ns | ss_cold | 172.9 ns |
+| Image rejection of the chain, every corner | at least 30 dB | 51.3 dB | ff_hot | 53.6 dB |
+| I/Q phase error, every corner and sample | at most 2.5 deg | 1.91 deg | ss_cold, sample 1 | 0.24 deg |
+| I/Q gain mismatch, every corner and sample | at most 0.3 dB | 0.17 dB | ff_hot, sample 1 | 0.005 dB |
+| Conversion gain, every corner | at least 18 dB | 19.76 dB | ff_hot | 20.94 dB |
+| Supply current, tt | at most 14 mA | 7.59 mA | tt | 7.59 mA |
+| Offset after trim, every corner and sample | at most 20 mV | 7.35 mV | ff_hot, sample 1 | 5.03 mV |
+| Offset before trim (printed) | none | 83.2 mV | tt, sample 6 | 0.02 mV |
+| Start-up from the supply ramp (startup bench) | at most 300 ns | 233.5 ns | ss_cold | 173.0 ns |
 | Trim time after reset release | at most 640 ns | 531.3 ns | every corner | 531.3 ns |
-| Differential phase margin, LO running or stopped | at least 55 deg | 59.0 deg | ff_hot | 64.4 deg |
-| Common-mode phase margin, LO running or stopped | at least 55 deg | 62.4 deg | ff_hot | 66.0 deg |
-| TIA closed-loop bandwidth | at least 7 MHz | 17.5 MHz | ss_cold | 21.2 MHz |
-| DAC trial residual 65 ns after a 160 mV step (own row) | at most 3 mV | 2.14 mV | tt | 2.14 mV |
-| Half-step when search rises (own row) | -6 to -4 mV | -4.87 mV | ss_cold | -4.98 mV |
-| Average DAC step (own row) | 9 to 11 mV | 9.89 mV | ff_hot | 9.98 mV |
+| Differential phase margin, LO running or stopped (schematic mixer) | at least 55 deg | 59.0 deg | ff_hot | 64.4 deg |
+| Common-mode phase margin, LO running or stopped (schematic mixer) | at least 55 deg | 62.4 deg | ff_hot | 66.0 deg |
+| TIA closed-loop bandwidth (schematic mixer) | at least 7 MHz | 17.5 MHz | ss_cold | 21.2 MHz |
+| DAC trial residual 65 ns after a 160 mV step (own row, schematic mixer) | at most 3 mV | 2.14 mV | tt | 2.14 mV |
+| Half-step when search rises (own row, schematic mixer) | -6 to -4 mV | -4.87 mV | ss_cold | -4.98 mV |
+| Average DAC step (own row, schematic mixer) | 9 to 11 mV | 9.89 mV | ff_hot | 9.98 mV |
 | Trim-clock edges from release to done (own row) | exactly 8 | 8 | every corner | 8 |
-| Worst duty-cycle error of the gate phases (own row) | at most 3% | 1.48% | ff_hot | 0.49% |
+| Worst duty-cycle error of the gate phases (own row) | at most 3% | 1.46% | ss_cold | 0.66% |
+
+The four rows that the drawing moves, against the last run with a schematic lo_core (the
+clean-clone `.ci/run` of commit 3862bf1, whose lo_core still carried estimated wire loads):
+
+| Row | Limit | Schematic lo_core, worst | Extracted lo_core, worst |
+|---|---|---|---|
+| I/Q phase error, every corner and sample | at most 2.5 deg | 0.83 deg (ss_cold, sample 5) | 1.91 deg (ss_cold, sample 1) |
+| I/Q gain mismatch, every corner and sample | at most 0.3 dB | 0.16 dB (ss_cold, sample 2) | 0.17 dB (ff_hot, sample 1) |
+| Conversion gain, every corner | at least 18 dB | 19.62 dB (ff_hot) | 19.76 dB (ff_hot) |
+| Image rejection, every corner | at least 30 dB | 55.3 dB (ff_hot) | 51.3 dB (ff_hot) |
+
+The drawing turns the gate phases by 0.34 deg at tt (lo bench, doc/layout.rst), which takes about
+5 dB off the nominal image rejection. The mismatch samples are drawn device by device in netlist
+order, so a sample of the extracted netlist is not the same draw as the schematic's sample of the
+same number. Because one sample reached 1.91 deg, ss_cold was run again
+with 40 samples outside CI (doc/montecarlo.rst): every sample meets both rows, but the phase error
+spreads with a sigma of 0.75 deg (extracted lo_core) and 0.94 deg (schematic lo_core), so its
+mean plus three sigma sits on the 2.5 deg limit at that corner. The spread belongs to the circuit
+at ss_cold, not to the drawing.
 
 The noise figure is a stretch row and is missed: 25.9 to 29.4 dB over the corners (29.1 dB at tt),
 estimated from .noise with the switches frozen, against 12 dB (see doc/failures/noise_figure.rst).
-The rows for the model, the trim logic's own bench and flow, and the extracted core stand in
-`signoff/pending` with the parts that are not built yet.
+The rows for the model and the trim logic's own bench and flow stand in `signoff/pending` with the
+parts that are not built yet.
 
-Two sweeps run outside CI. `make crossings` runs the short benches and one chain run at each of the
-16 crossings of process, temperature, supply and passives (doc/crossings.rst, schematic). Every row holds
-there except two, which stand in `signoff/pending` under `crossed_corners`: the conversion gain
-falls to 16.9 dB at ss, 125 C, 1.62 V with low passives, and the loop bench's trial residual reaches
-19.8 mV in one frozen LO state at ff, -40 C, 1.98 V with high passives, although the trim bench
-with the LO running trims the offset to 5.3 mV there. `make montecarlo` runs 50 mismatch samples of the
-chain and the trim at tt (doc/montecarlo.rst, schematic), and every sample meets every row: phase error
-0.73 deg worst, gain mismatch 0.11 dB, image rejection 42.6 dB and trimmed offset 9.8 mV.
+lo_core has a configuration of its own, `signoff/lo_core.toml`, which ends SIGNOFF PASS: DRC in
+KLayout and Magic, LVS, extraction, the planted missing gate via caught by LVS, and the gate I/Q
+error of the extracted block at 0.337, 0.150 and 0.175 deg at tt, ss_cold and ff_hot (at most 0.4).
+Its figures are lo_core.area_um2 = 16720 and lo_core.wiring_fF = 854.
+
+![lo_core layout](doc/img/lo_core.png)
+
+Two sweeps run outside CI, both made before lo_core was drawn, on the schematic. `make crossings`
+runs the short benches and one chain run at each of the 16 crossings of process, temperature,
+supply and passives (doc/crossings.rst). Every row holds there except two, which stand in
+`signoff/pending` under `crossed_corners`: the conversion gain falls to 16.9 dB at ss, 125 C,
+1.62 V with low passives, and the loop bench's trial residual reaches 19.8 mV in one frozen LO state
+at ff, -40 C, 1.98 V with high passives, although the trim bench with the LO running trims the
+offset to 5.3 mV there. `make montecarlo` runs 50 mismatch samples of the chain and the trim at tt
+(doc/montecarlo.rst), and every sample meets every row: phase error 0.73 deg worst, gain mismatch
+0.11 dB, image rejection 42.6 dB and trimmed offset 9.8 mV.
 
 ![Baseband outputs at tt](doc/img/chain_tt.png)
 
@@ -66,34 +96,42 @@ chain and the trim at tt (doc/montecarlo.rst, schematic), and every sample meets
 CI runs on the submitting machine, which may have only 2 cores, with a 120-minute limit, so its
 cost is counted in CPU-minutes. The table gives the CPU time (user + sys) of one run of each bench
 at tt with `signoff sim signoff/downconverter.toml BENCH --corner tt --samples 0 -j 1`, times the
-runs that `make check` makes of it. Chain, trim, startup and loop were measured together, five runs
-on the 8-core machine, and the three short benches while more runs shared it.
+runs that `make check` makes of it. The seven benches were run together on the 8-core machine on
+2026-12-21 (commit c25ab6c with the extracted, reduced lo_core). lo_core's own configuration was
+timed as one `signoff run signoff/lo_core.toml -j 1`, and the layout as one `make layout`.
 
-| Bench | CPU-minutes a run | Runs in `make check` | CPU-minutes |
+| Bench or step | CPU-minutes a run | Runs in `make check` | CPU-minutes |
 |---|---|---|---|
-| chain | 2.40 | 27 (3 corners, and 8 samples at each) | 64.8 |
-| trim | 4.53 | 27 (3 corners, and 8 samples at each) | 122.2 |
-| startup | 3.20 | 3 | 9.6 |
-| loop | 1.92 | 6 (3 corners, and 3 more for the planted fault) | 11.5 |
-| noise | 0.19 | 3 | 0.6 |
-| lo | 0.19 | 3 | 0.6 |
-| dac | 0.11 | 3 | 0.3 |
-| Total | | | 209.6 |
+| chain | 2.42 | 27 (3 corners, and 8 samples at each) | 65.3 |
+| trim | 4.46 | 27 (3 corners, and 8 samples at each) | 120.5 |
+| startup | 3.23 | 3 | 9.7 |
+| loop | 1.87 | 6 (3 corners, and 3 more for the planted fault) | 11.2 |
+| noise | 0.14 | 3 | 0.4 |
+| lo | 0.20 | 3 | 0.6 |
+| dac | 0.12 | 3 | 0.4 |
+| `signoff/lo_core.toml` (DRC, LVS, extraction, 3 lo runs, planted fault) | 1.01 | 1 | 1.0 |
+| `make layout` (drawing, extraction, reduction) | 0.19 | 1 | 0.2 |
+| Total | | | 209.3 |
 
 The comparator bench is not run by `make check`, because no row uses it. The estimate is within the
-220 CPU-minute budget but above the 180 that we aim at. The clean-clone `.ci/run` of 2026-12-21
-took 211 CPU-minutes (user + sys of the whole run) and 30 minutes (1812 s) of wall time on
-8 cores, so a 2-core machine should finish in about 110 minutes, close to CI's limit. The chain and
-trim settings and their accuracy are in doc/accuracy.rst.
+240 CPU-minute budget for the extracted core. Simulating Magic's extraction as it stands, with
+every finger and dummy, would about double the chain, trim and start-up runs and take the total to
+about 370 CPU-minutes, which is why the benches simulate the reduced netlist (doc/layout.rst,
+doc/accuracy.rst). The `signoff run signoff/downconverter.toml` that gave the results above took
+209 CPU-minutes (user + sys) and 44 minutes of wall time on 6 cores, so a 2-core machine should
+finish CI in about 110 minutes, close to its limit. The chain and trim settings and their accuracy
+are in doc/accuracy.rst.
 
 ## Use
 
 | Command | What it does |
 |---|---|
-| `make demo` | One run of the whole chain at the typical corner, printing its figures (about 2.5 minutes) |
+| `make demo` | One run of the whole chain at the typical corner, printing its figures (about 2 minutes) |
+| `make layout` | Draws lo_core with Magic (`build/gds/lo_core.gds`), extracts it with `signoff extract` and merges its parallel fingers for simulation (`build/extracted/lo_core.reduced.spice`) |
+| `make picture` | Redraws `doc/img/lo_core.png` from the built GDS with KLayout (needs `$PYTHON_EXE` with the klayout module) |
 | `make check` | Builds everything from source, runs the Python tests, runs `signoff run` on each configuration in `signoff/`, and prints `signoff/pending` |
-| `make crossings` | Outside CI: the short benches and one chain run at each of the 16 crossings of process, temperature, supply and passives, then the table in `doc/crossings.rst` (about 130 CPU-minutes) |
-| `make montecarlo` | Outside CI: 50 mismatch samples of the chain and the trim at tt, then the table in `doc/montecarlo.rst` (about 350 CPU-minutes) |
+| `make crossings` | Outside CI: the short benches and one chain run at each of the 16 crossings of process, temperature, supply and passives, then the table in `doc/crossings.rst` (about 130 CPU-minutes on the schematic core) |
+| `make montecarlo` | Outside CI: 50 mismatch samples of the chain and the trim at tt, then the table in `doc/montecarlo.rst` (about 350 CPU-minutes on the schematic core) |
 
 `make check` is the project's test command, and `.ci/run` calls it after installing what it needs.
 
@@ -103,8 +141,10 @@ trim settings and their accuracy are in doc/accuracy.rst.
 |---|---|
 | `signoff` | The project's sign-off. It runs the benches at every corner and mismatch sample and holds each figure to the locked limits. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending` |
 | ngspice 45 | Every circuit bench, with d_cosim for the trim logic |
+| Magic 8.3 | Draws lo_core from the kit's device generators (`layout/lo_core.tcl`); signoff also runs it for DRC, extraction and LVS, with netgen |
+| KLayout's Python module | The layout figure (`layout/picture.py`, outside CI) |
 | Icarus Verilog | Compiles the trim logic for d_cosim |
-| SKY130 (`$PDK_ROOT/sky130A`) | Device models |
+| SKY130 (`$PDK_ROOT/sky130A`) | Device models, Magic's device generators and the DRC and LVS rules |
 | Python 3 with numpy, pytest and matplotlib | Measurements, tests and plots (`requirements.txt`) |
 
 ## Layout of the repository
@@ -112,10 +152,11 @@ trim settings and their accuracy are in doc/accuracy.rst.
 | Folder | Contents |
 |---|---|
 | `circuits/` | One SPICE subcircuit per block, and the top level `downconverter.spice` |
+| `layout/` | The Magic script that draws lo_core, the netlist reduction for simulation, and the layout figure's script |
 | `rtl/` | The trim search in SystemVerilog and its d_cosim wrapper |
 | `benches/` | ngspice decks, one per bench that signoff runs |
 | `measure/` | Python measurements used by the benches' post steps, and the tables of the sweeps |
-| `signoff/` | The configuration, the copy of the locked limits, and the pending list |
+| `signoff/` | The configurations (the whole downconverter, and lo_core's drawing), the copy of the locked limits, and the pending list |
 | `sweeps/` | Configurations run outside CI: the crossed corners and the Monte Carlo run |
 | `tests/` | Python tests, with planted faults in `tests/faults/` |
-| `doc/` | Design review, datasheet, crossings, Monte Carlo, solver accuracy and notes on design failures |
+| `doc/` | Design review, datasheet, layout, crossings, Monte Carlo, solver accuracy and notes on design failures |

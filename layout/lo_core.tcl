@@ -933,8 +933,8 @@ proc lo_core_draw {} {
     foreach {port top} {rf_p m4 rf_n m5} {
         lassign [lo_core_pin mixer $port $mix_i_x $mix_y] x1 y1 x2 y2
         rect m3 $x1 $y1 [expr {2 * $centre - $x1}] $y2
-        set trunk [list [expr {$centre - 0.8}] [expr {$centre + 0.8}]]
-        lassign $trunk t1 t2
+        set t1 [expr {$centre - 0.8}]
+        set t2 [expr {$centre + 0.8}]
         rect via3 $t1 [expr {$y1 + 0.3}] $t2 [expr {$y2 - 0.3}]
         if {$top eq "m5"} { rect via4 $t1 [expr {$y1 + 0.3}] $t2 [expr {$y2 - 0.3}] }
         rect $top $t1 [expr {$y1 + 0.3}] $t2 $height

@@ -1,13 +1,4 @@
-"""Parallel-device reduction of an extracted lo_core netlist, for simulation.
-
-Magic extracts every finger as its own transistor and keeps the shorted dummies at the ends of
-the limiter row. Fingers that share model, length, gate, bulk and the same pair of source/drain
-nets are merged into one instance with the widths, finger counts and junction areas summed, and
-devices whose terminals all sit on one net are dropped. Wiring capacitors and every other line
-pass through unchanged. Both steps leave the circuit the same, and they cut the transistor count
-of lo_core from about 360 to the schematic's 48, which halves the CPU time of the chain and trim
-benches.
-"""
+"""Parallel-device reduction of an extracted lo_core netlist, for simulation."""
 import argparse
 import re
 import sys
@@ -41,6 +32,10 @@ def parameters(fields, line):
 
 def reduce_netlist(text):
     """Returns (reduced text, transistors read, transistors written, dummies dropped)."""
+    # Magic extracts every finger as its own transistor and keeps the shorted dummies. Fingers
+    # with the same model, length, gate, bulk and pair of source/drain nets become one instance
+    # with widths, finger counts and junction areas summed, and a device whose terminals all sit
+    # on one net is dropped. Wiring capacitors and every other line pass through unchanged.
     lines = text.splitlines()
     if not any(line.lower().startswith(".subckt") for line in lines):
         raise NetlistError("no .subckt in the netlist")

@@ -194,7 +194,7 @@ Where the covering run is not built yet, the row says so and the part stands in
    * - 20
      - The extracted lo_core doubles the CPU time of the chain, trim and start-up runs. Magic
        extracts every finger as a transistor and keeps the dummies, 322 transistors against the
-       schematic's 48, and one run of each at tt took 3.85, 8.36 and 6.50 CPU-minutes, which
+       schematic's 48, and one run of each at tt took 3.87, 8.44 and 6.54 CPU-minutes, which
        would take CI to about 370 CPU-minutes against a budget of 240.
      - serious
      - ``make layout`` merges parallel fingers and drops the shorted dummies

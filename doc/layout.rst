@@ -127,7 +127,7 @@ Extraction for simulation
 
 Magic extracts every finger as its own transistor and keeps the dummies, 322 transistors against
 the schematic's 48, and the chain, trim and start-up benches took about twice their CPU time on
-that netlist (one run each at tt: 3.85, 8.36 and 6.50 CPU-minutes), far past the CI budget.
+that netlist (one run each at tt: 3.87, 8.44 and 6.54 CPU-minutes), far past the CI budget.
 ``layout/reduce.py`` merges fingers that share model, length, gate, bulk and their pair of
 source/drain nets into one instance with the widths, finger counts and junction areas summed,
 drops devices whose terminals all sit on one net, and keeps every wiring capacitor. signoff takes

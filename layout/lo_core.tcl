@@ -799,12 +799,11 @@ proc lo_core_place {cell use x y {orient r0}} {
     select clear
 }
 
-# via stack from met2 up to met4 (or met5) over a rectangle
-proc lo_core_stack {x1 y1 x2 y2 {top m4}} {
+# via stack from met2 up to met4 over a rectangle
+proc lo_core_stack {x1 y1 x2 y2} {
     rect m3 [expr {$x1 - 0.1}] [expr {$y1 - 0.1}] [expr {$x2 + 0.1}] [expr {$y2 + 0.1}]
     rect via2 $x1 $y1 $x2 $y2
     rect via3 $x1 $y1 $x2 $y2
-    if {$top eq "m5"} { rect via4 $x1 $y1 $x2 $y2 }
 }
 
 proc lo_core_snap {x} { return [expr {round($x * 200.0) / 200.0}] }

@@ -4,7 +4,7 @@ PYTHON ?= python3
 BUILD := build
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all rtl gds layout picture test demo signoff check pending crossings montecarlo clean
+.PHONY: all rtl gds layout picture test demo sar flow signoff check pending crossings montecarlo clean
 
 all: rtl layout
 
@@ -45,6 +45,13 @@ test:
 # one run of the whole chain at the typical corner
 demo: rtl layout
 	signoff sim signoff/downconverter.toml chain --corner tt --samples 0
+
+# the trim logic's own bench around the model, and its way through the OpenROAD flow
+sar:
+	bash rtl/bench/sar_rtl.sh
+
+flow:
+	bash flow/sar_flow.sh
 
 signoff: rtl layout
 	@status=0; for config in $(CONFIGS); do \

@@ -32,6 +32,12 @@ save vdd i(vsup) xlo.lo_ip xlo.lo_qp xlo.lo_in xlo.lo_qn
 tran 1p 22.2222222n 8.8888889n 2p
 linearize vdd i(vsup) xlo.lo_ip xlo.lo_qp xlo.lo_in xlo.lo_qn
 
+* gate waveforms for the model's mixer fit
+set wr_singlescale
+set wr_vecnames
+option numdgt=7
+wrdata gates.dat v(xlo.lo_ip) v(xlo.lo_qp) v(xlo.lo_in) v(xlo.lo_qn)
+
 let period = 1/900e6
 let n = length(time)
 let half = mean(v(vdd))/2
@@ -92,6 +98,8 @@ let supply = -1000 * mean(i(vsup))
 
 echo "gate_phase_error_deg = $&worst"
 echo "iq_phase_error_deg = $&iq_error"
+let iq_error_signed = 180 / pi * ph(phase_q / phase_i)
+echo "iq_phase_error_signed_deg = $&iq_error_signed"
 echo "duty_error_pct = $&duty_error"
 echo "overlap_pct = $&overlap"
 echo "quadrature_overlap_error_pct = $&quadrature"

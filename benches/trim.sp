@@ -157,6 +157,7 @@ end
 * comparator outputs must be at a rail there, else a latch was left metastable.
 meas tran tstrobe when v(strobe)=$&half rise=1
 let undecided = 0
+let trial = 0
 let falling = floor(tstop / tclk)
 let edge = 1
 while edge le falling
@@ -165,6 +166,19 @@ while edge le falling
     meas tran level_i find v(cmp_i) at=$&tfall
     meas tran level_q find v(cmp_q) at=$&tfall
     let undecided = undecided + (abs(level_i - half) lt 0.4 * vhigh) + (abs(level_q - half) lt 0.4 * vhigh)
+
+    * Trial record for the convergence plot. It is kept out of the "name = number"
+    * form so that signoff never reads it as a figure.
+    let trial = trial + 1
+    let t_before = tfall - 100p
+    meas tran trial_code_i find code_i_now at=$&tfall
+    meas tran trial_code_q find code_q_now at=$&tfall
+    meas tran trial_out_i find vbi at=$&t_before
+    meas tran trial_out_q find vbq at=$&t_before
+    let t_ns = tfall * 1e9
+    let out_i_mv = trial_out_i * 1e3
+    let out_q_mv = trial_out_q * 1e3
+    echo "trial $&trial: t $&t_ns ns, code_i $&trial_code_i, code_q $&trial_code_q, out_i $&out_i_mv mV, out_q $&out_q_mv mV"
   end
   let edge = edge + 1
 end

@@ -1,16 +1,17 @@
 balanced-iq datasheet
 =====================
 
-balanced-iq converts a 900 MHz RF signal straight to I and Q baseband. A differential LO drives a
-two-stage RC polyphase network whose four outputs are squared by self-biased limiters into 50%
-phases for two double-balanced passive NMOS mixers. Each mixer works into a fully differential
-transimpedance amplifier, and a 6-bit current DAC at each amplifier input removes the DC offset at
-start-up under a successive-approximation search.
+balanced-iq is a 900 MHz zero-IF quadrature downconverter, delivered as hard IP in SKY130 for the
+sub-GHz radio of a sensor-node chip. A differential LO drives a two-stage RC polyphase network
+whose four outputs are squared by self-biased limiters into 50% phases for two double-balanced
+passive NMOS mixers. The mixers share one RF port, and each works into a fully differential
+transimpedance amplifier. At start-up a 6-bit current DAC at each amplifier input removes the DC
+offset under a successive-approximation search, run by the trim logic (``rtl/trim_sar.sv``),
+which the integrator places beside the IP and clocks at fLO/64.
 
-Every figure below states the run that made it. lo_core (the polyphase network, the limiters and
-the mixer switches) is simulated from its extracted layout, and the other blocks from their
-hand-written netlists with estimated wire loads. No figure here comes from the model yet, because
-it is not written yet.
+Every figure below names the run that made it and says whether it comes from the transistors
+(lo_core extracted from its layout, the other blocks schematic with estimated wire loads), from
+the schematic alone, or from the real-number model (doc/model.rst).
 
 Pins
 ----
@@ -36,43 +37,242 @@ Pins
      - 10 uA sunk, made from a bandgap voltage across res_high_po so that it scales as 1/R
    * - clk
      - in
-     - Comparator strobe from the trim logic, rising edge strobes
+     - Comparator strobe from the trim logic (its cmp_clk), rising edge strobes
    * - code_i5..code_i0, code_q5..code_q0
      - in
-     - DAC codes, offset binary. Increasing code raises the differential output by 10 mV a step
+     - DAC codes from the trim logic, offset binary. Increasing code raises the differential output
+       by 10 mV a step
    * - search
      - in
      - High while searching. Lowers the differential output by 5 mV, so code 32 gives 0 mV
    * - cmp_i, cmp_q
      - out
-     - Comparator decisions, high when the channel's differential output is positive
+     - Comparator decisions to the trim logic, high when the channel's differential output is
+       positive
    * - vdd, vss
      - supply
-     - 1.62 to 1.98 V, -40 to 125 C
+     - 1.62 to 1.98 V
 
-Operation
----------
+Operating conditions
+--------------------
 
-At power-up the trim logic holds reset, and with it code 32 and search high on both DACs. Reset is
-released once the supply and the amplifiers have settled. Two flops synchronise the release, and
-from the next rising edge of the trim clock (fLO/64) the comparators strobe once a clock. Each
-decision acts on the DAC at once, and the logic registers it at the falling edge. A trial bit is
-kept when the comparator reports a negative output. After six decisions the searched output lies
-in [-10, 0) mV, done rises, search falls and the half-step is removed, which leaves the offset in
-[-5, +5) mV before comparator offset and settling are counted.
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity
+     - Range
+   * - Supply
+     - 1.62 to 1.98 V, 7.6 mA at 1.8 V and 27 C with the LO running
+   * - Temperature
+     - -40 to 125 C
+   * - LO
+     - 900 MHz sine, 0.6 V peak differential, 25 ohm per leg
+   * - RF
+     - Floating 50 ohm source. The tone used for every figure is 5 mV peak open circuit at
+       fLO + fLO/256 (3.515625 MHz at baseband)
+   * - Trim clock
+     - fLO/64 = 14.0625 MHz with 200 ps edges, to the trim logic
+   * - Baseband load
+     - Up to 2 pF per pin to ground and down to 20 kohm differential
+
+Start-up and trim
+-----------------
+
+The trim logic holds reset while the supply comes up, and with it code 32 and search high on both
+DACs. The limiters and both amplifiers start within 300 ns of the supply reaching 90% (233.5 ns at
+worst, ss_cold), and reset may be released after that with the LO running and the RF port
+terminated or quiet. Two flops synchronise the release. From the third rising edge of the trim
+clock the comparators strobe once a clock, each decision acts on its DAC at once, and the logic
+registers it at the falling edge. A trial bit is kept when its comparator reports a negative
+output. After six decisions the searched output lies in [-10, 0) mV, done rises on the eighth
+rising edge after the release (531 ns in the trim bench, at most nine clocks), search falls and
+the half-step is removed, which leaves the offset in [-5, +5) mV before comparator offset and
+settling are counted. The comparators are strobed only while searching.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step
+     - Time
+   * - Supply at 90% to limiters and amplifiers settled
+     - at most 300 ns
+   * - Reset release to done
+     - 8 rising edges, at most 9 clocks (640 ns)
+   * - Each trial, comparator decision to the next strobe
+     - at least 65 ns, settled to 3 mV
+
+.. figure:: img/trim_tt_sample.png
+
+   The search on both channels at tt in one mismatch sample (seed 60002), transistors: each
+   channel's output just before the falling edge of every decision, and the codes. The I output
+   starts at +5.1 mV and Q at -25.4 mV, and after trim they sit at -1.06 and -0.10 mV. From the
+   second sample of one ``signoff sim signoff/downconverter.toml trim --corner tt --samples 2
+   --seed 6`` run on the code of commit f6ee1dd, drawn by ``python3 -m measure.plots trim``.
 
 Performance
 -----------
 
-The measured rows, each with its limit, worst case and typical value, are the results table of
-the README. They come from one run of ``signoff run signoff/downconverter.toml`` over the three
-corners and the fixed mismatch samples, with the extracted lo_core.
+The transistor rows come from one run of ``signoff run signoff/downconverter.toml`` on commit
+c25ab6c of 2026-12-21 over the three corners (tt; ss at 1.62 V and -40 C with high passives; ff at
+1.98 V and 125 C with low passives) and 8 fixed-seed mismatch samples at each where the row asks
+for them. The circuits have not changed since. The model rows come from one model run at each
+corner on commit f6ee1dd, and the logic rows from one run each of ``sar_rtl`` and ``sar_flow`` on
+the same commit.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - Worst
+     - Where
+     - Typical (tt)
+     - Source
+   * - Image rejection of the chain
+     - at least 30 dB
+     - 51.3 dB
+     - ff_hot
+     - 53.6 dB
+     - transistors, chain bench
+   * - Image rejection from the model
+     - at least 30 dB
+     - 51.4 dB
+     - tt
+     - 51.4 dB
+     - model
+   * - I/Q phase error
+     - at most 2.5 deg
+     - 1.91 deg
+     - ss_cold, sample 1
+     - 0.24 deg
+     - transistors, chain bench
+   * - I/Q gain mismatch
+     - at most 0.3 dB
+     - 0.17 dB
+     - ff_hot, sample 1
+     - 0.005 dB
+     - transistors, chain bench
+   * - Conversion gain, RF open circuit to differential baseband
+     - at least 18 dB
+     - 19.76 dB
+     - ff_hot
+     - 20.94 dB
+     - transistors, chain bench
+   * - Model against transistors, conversion gain
+     - at most 0.5 dB
+     - 0.084 dB
+     - ss_cold
+     - 0.045 dB
+     - model and chain bench
+   * - Gate I/Q phase error (printed)
+     - none
+     - 0.337 deg
+     - tt
+     - 0.337 deg
+     - transistors, lo bench in the model run
+   * - Offset after trim
+     - at most 20 mV
+     - 7.35 mV
+     - ff_hot, sample 1
+     - 5.03 mV
+     - transistors, trim bench
+   * - Offset before trim (printed)
+     - none
+     - 83.2 mV
+     - tt, sample 6
+     - 0.02 mV
+     - transistors, trim bench
+   * - Supply current
+     - at most 14 mA
+     - 7.59 mA
+     - tt
+     - 7.59 mA
+     - transistors, chain bench
+   * - Start-up from the supply ramp
+     - at most 300 ns
+     - 233.5 ns
+     - ss_cold
+     - 173.0 ns
+     - transistors, startup bench
+   * - Trim time after reset release
+     - at most 640 ns
+     - 531.3 ns
+     - every corner
+     - 531.3 ns
+     - transistors, trim bench
+   * - Differential phase margin of each amplifier
+     - at least 55 deg
+     - 59.0 deg
+     - ff_hot
+     - 64.4 deg
+     - schematic, loop bench
+   * - Common-mode phase margin of each amplifier
+     - at least 55 deg
+     - 62.4 deg
+     - ff_hot
+     - 66.0 deg
+     - schematic, loop bench
+   * - Amplifier closed-loop bandwidth
+     - at least 7 MHz
+     - 17.5 MHz
+     - ss_cold
+     - 21.2 MHz
+     - schematic, loop bench
+   * - Double-sideband noise figure (estimate, stretch)
+     - at most 12 dB
+     - 29.4 dB
+     - ff_hot
+     - 29.1 dB
+     - schematic, .noise with the switches frozen
+   * - Trim logic, failed checks and unknown outputs
+     - none
+     - 0 and 0 of 30267 checks
+     - RTL
+     - 
+     - model, Icarus
+   * - Trim logic, setup and hold slack with a 5% derate
+     - at least 0 ns
+     - 0.090 and 0.174 ns
+     - slow and fast
+     - 
+     - routed, OpenSTA
+   * - Trim logic, routing violations
+     - none
+     - 0
+     - routed
+     - 
+     - OpenROAD flow
+
+The noise figure is an estimate, and it misses its stretch goal. ngspice has no periodic noise
+analysis and its devices are silent in transient, so it comes from .noise with the switches frozen
+in each LO state, averaged (doc/failures/noise_figure.rst). The image rejection of 40 dB is a
+stretch goal too, which the model meets at every corner.
 
 .. figure:: img/chain_tt.png
 
    Baseband outputs of the chain bench at tt over the recorded period, with a 5 mV peak RF tone at
-   fLO + fLO/256. Extracted lo_core, from the tt chain run of the signoff run that the README's
-   results table also comes from. Drawn by ``python3 -m measure.plots`` from that run folder.
+   fLO + fLO/256. Transistors with the extracted lo_core, from the tt chain run of the signoff run
+   of commit c25ab6c. Drawn by ``python3 -m measure.plots chain`` from that run folder.
+
+Budget
+------
+
+Image rejection follows from the I/Q gain ratio g and the total phase error phi as
+IRR = (1 + g^2 + 2 g cos phi) / (1 + g^2 - 2 g cos phi). The specification's 2.5 degrees with
+0.3 dB give 31.1 dB. The total phase error is the gates' quadrature error plus the difference of
+the two amplifiers' phases at the tone, and the model keeps them apart. At tt the Q gates lag I
+by 0.30 degree less than 90 (weighted by the switches' conductance, 0.337 degree between their
+edges), and the amplifiers turn Q 0.01 degree further the same way, so the model's total is
+-0.31 degree and its image rejection 51.4 dB. The gain mismatch is 0.004 dB. The largest phase errors in the chain come from mismatch,
+which the model does not carry (ss_cold sample 1, 1.91 degrees and 34.9 dB).
+
+.. figure:: img/budget.png
+
+   Image rejection against total phase error for gain mismatches of 0 to 0.3 dB. Points: the chain
+   bench at the three corners and their mismatch samples (transistors, signoff run of commit
+   f48cd7e, whose circuits and chain bench equal c25ab6c's), the model at the three corners
+   (crosses, model runs on commit f6ee1dd) and each corner's gate phase error on the axis. Drawn
+   by ``python3 -m measure.budget``.
 
 Layout
 ------
@@ -86,12 +286,3 @@ at the bottom edge, and the RF and baseband pins leave at the top (doc/layout.rs
    lo_core as drawn by ``layout/lo_core.tcl``: the polyphase network at the bottom, the limiter row
    with its three dummies, and the two mixers at the top. Drawn by ``layout/picture.py`` from the
    GDS that ``make layout`` builds.
-
-Budget
-------
-
-Image rejection follows from the I/Q gain ratio g and phase error phi as
-IRR = (1 + g^2 + 2 g cos phi) / (1 + g^2 - 2 g cos phi). The specification's limits of 2.5 degrees
-and 0.3 dB together give 31.1 dB. The trace of this budget from the gate phase error and the
-baseband mismatch, with the model's figures at every corner, comes with the real-number model, which
-is not written yet.

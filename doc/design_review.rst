@@ -216,3 +216,31 @@ Where the covering run is not built yet, the row says so and the part stands in
        been run.
      - ``phase_error`` (8 samples at each corner in CI) and ``sweeps/montecarlo_ss_cold.toml``
        (doc/montecarlo.rst).
+   * - 22
+     - The model's conversion gain, taken as 2/pi times the frozen-switch response, reads 0.28
+       to 0.41 dB under the chain at the three corners, against 0.5 dB allowed. The switches
+       conduct for less than half a period, which a square conductance does not describe.
+     - minor
+     - The model works out each channel from the lo bench's gate waveforms and the switch
+       conductance against gate voltage (doc/model.rst, doc/failures/model_frozen_switch_gain.rst).
+     - ``model_agreement`` at every corner (0.021 to 0.084 dB in the model runs of doc/model.rst).
+   * - 23
+     - A slip in one channel's amplifier bias mirror that starves it is not seen by any row. At
+       a tenth of its current the Q amplifier's start-up helper stays on and holds the bias up, so
+       the Q amplifier's phase at the tone moves by 0.4 degrees, and the two amplifiers alone
+       would limit the image rejection to 44.6 dB (channel deck at tt).
+     - minor
+     - None in the design, whose helper is meant to keep the amplifier biased. The planted fault
+       is the other slip, ten times the current (w=200 for 20), which breaks the Q amplifier.
+     - ``image_rejection`` catches ``tests/faults/bias_q_mirror_width.patch`` (-0.6 dB at tt).
+   * - 24
+     - The routed trim logic meets setup by 0.090 ns at the slow corner, on the path from cmp_q
+       through the decision gates to code_q[1]. The input delay is the comparator's decision
+       time at 2 mV of overdrive (3.18 ns at ss_cold) plus 1 ns for cmp_clk, and a smaller
+       overdrive decides later, so that trial starts later and settles for less than 65 ns.
+       STA reads one SPEF, from the kit's typical extraction rules, at both corners.
+     - minor
+     - None. A decision with a small overdrive moves the output by less than a step either way,
+       and the trial settling is covered by the loop bench with the full 160 mV step.
+     - ``sar_setup_slack``, ``trial_settling`` and ``offset_trimmed`` over corners and mismatch.
+

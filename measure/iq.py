@@ -28,20 +28,26 @@ class IQFigures:
     image_rejection_db: float
 
 
+def record(time, value, minimum=8):
+    """Time and value of a record as arrays; mismatched, short, non-finite or unordered ones fail."""
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    if time.ndim != 1 or time.shape != value.shape or time.size < minimum:
+        raise RecordError(f"a record needs matching time and value columns of {minimum} points or more")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(value))):
+        raise RecordError("the record holds a value that is not finite")
+    if np.any(np.diff(time) <= 0):
+        raise RecordError("the record's time does not rise steadily")
+    return time, value
+
+
 def fit_tone(time, value, frequency, periods=1, points_per_period=2048):
     """Amplitude, phase and offset of value = A cos(2 pi f t + phase) + offset.
 
     The fit covers the last whole periods of the record. The solver's time
     points are uneven, so the record is first resampled on an even grid.
     """
-    time = np.asarray(time, dtype=float)
-    value = np.asarray(value, dtype=float)
-    if time.ndim != 1 or time.shape != value.shape or time.size < 8:
-        raise RecordError("a record needs matching time and value columns of 8 points or more")
-    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(value))):
-        raise RecordError("the record holds a value that is not finite")
-    if np.any(np.diff(time) <= 0):
-        raise RecordError("the record's time does not rise steadily")
+    time, value = record(time, value)
     if frequency <= 0 or periods < 1:
         raise RecordError("the tone needs a positive frequency and at least one period")
 

@@ -119,7 +119,8 @@ def trim_record(folder, output):
     # outputs, linear inside the limit band
     top.axhspan(-LIMIT_MV, LIMIT_MV, color="tab:green", alpha=0.12, label=f"limit, ±{LIMIT_MV} mV")
     for level in (-HALF_STEP_MV, HALF_STEP_MV):
-        top.axhline(level, color="0.4", linestyle=":", linewidth=1)
+        top.axhline(level, color="0.4", linestyle=":", linewidth=1,
+                    label=f"±{HALF_STEP_MV} mV, half a step" if level > 0 else None)
     top.plot(steps, out_i, "o-", markersize=4, label="I  (bbi_p - bbi_n)")
     top.plot(steps, out_q, "s--", markersize=4, label="Q  (bbq_p - bbq_n)")
     top.set_yscale("symlog", linthresh=LIMIT_MV, linscale=1)
@@ -131,8 +132,7 @@ def trim_record(folder, output):
     top.grid(alpha=0.3)
     top.legend(fontsize=7, loc="best")
     trimmed = max(abs(value) for value in record.trimmed_mv)
-    top.set_title(f"trim search at {folder.name}, trimmed offset {trimmed:.2f} mV "
-                  f"(dotted ±{HALF_STEP_MV} mV, half a DAC step)", fontsize=9)
+    top.set_title(f"trim search at {folder.name}, trimmed offset {trimmed:.2f} mV", fontsize=9)
 
     # codes
     bottom.step(steps[:-1], code_i, "o-", where="post", markersize=4, label="I")

@@ -6,7 +6,7 @@ import math
 
 import numpy as np
 
-from measure.iq import RecordError
+from measure.iq import RecordError, record
 
 SOURCE_OHM = 50.0
 BITS = 6
@@ -26,14 +26,7 @@ class Mixers:
 
 def one_period(time, value, period, points=1024):
     """The mean of a record over its whole periods, on an even grid of one period."""
-    time = np.asarray(time, dtype=float)
-    value = np.asarray(value, dtype=float)
-    if time.ndim != 1 or time.shape != value.shape or time.size < 16:
-        raise RecordError("a gate record needs matching time and value columns")
-    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(value))):
-        raise RecordError("a gate record holds a value that is not finite")
-    if np.any(np.diff(time) <= 0):
-        raise RecordError("a gate record's time does not rise steadily")
+    time, value = record(time, value, minimum=16)
     periods = int(math.floor((time[-1] - time[0]) / period * (1 + 1e-9)))
     if periods < 1:
         raise RecordError(f"a gate record covers {(time[-1] - time[0]) / period:.3f} LO periods, less than one")

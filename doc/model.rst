@@ -1,0 +1,173 @@
+Real-number model
+=================
+
+The model (``model/downconverter_model.sv``) is the downconverter reduced to the handful of numbers
+that set image rejection, gain and the trim. It is SystemVerilog with real-valued outputs, so that
+``trim_sar`` runs inside it unchanged, and it runs in Icarus in well under a second where the chain
+and trim benches take minutes. A tone at fLO + df with open-circuit peak A comes out as
+
+.. code-block:: text
+
+   bb_i = G_i A cos(2 pi df t + phi_i)                 + offset_i + dac_i(code_i, search)
+   bb_q = G_q A cos(2 pi df t + 90 + eps + phi_q)      + offset_q + dac_q(code_q, search)
+
+where G is each channel's conversion gain at the tone, phi each amplifier's phase at the tone, and
+eps the extra lag of the Q gates beyond 90 degrees. A tone below the LO (df negative) turns each
+phi the other way, as any real filter does. Each DAC is six bit weights and a half-step while
+search is high, counted from code 32 with search high, and each comparator decides whether its
+output lies above its own threshold at the rising edge of cmp_clk, a clock-to-output delay later.
+With g = G_q / G_i and the total phase error phi = eps + phi_q - phi_i, the image rejection is
+
+.. code-block:: text
+
+   IRR = (1 + g^2 + 2 g cos phi) / (1 + g^2 - 2 g cos phi)
+
+so 2.5 degrees with 0.3 dB gives 31.1 dB. The bench ``model/model_bench.sv`` releases reset, lets
+``trim_sar`` search, reads the trimmed offsets, and then records one baseband period of the tone
+and takes the wanted and image components of I - jQ, as a receiver's image-reject combiner would.
+``tests/test_model.py`` checks that it reproduces the equation and trims to half a step.
+
+Parameters
+----------
+
+Every parameter is a plusarg, written by ``model/run.py`` into ``model.args`` in the run folder. The
+model stops if one is missing. ``model/run.py`` is the command of the ``model`` bench of
+``signoff/downconverter.toml``, which runs at each corner with the corner's header and netlist
+(``$SIGNOFF_HEADER``, ``$SIGNOFF_NETLIST``: lo_core extracted and reduced, the other leaf blocks
+as schematics) and makes these runs:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Deck
+     - Gives
+   * - Gates
+     - ``benches/lo.sp`` (lo_core alone, the lo bench)
+     - The four gate waveforms (``gates.dat``) and the gate I/Q error, printed as
+       gate_phase_error_deg
+   * - Frozen switches
+     - ``model/decks/channel.sp`` (bias, schematic mixers, both amplifiers and DACs, 2 pF and
+       20 kohm on each output)
+     - Each amplifier's input impedance and transimpedance at the tone, the switch-pair conductance
+       against gate voltage, and the DAC levels at codes 0, 1, 2, 4, 8, 16, 32 and 63 and at 32
+       with search high
+   * - Comparators
+     - ``model/decks/threshold.sp``
+     - Each comparator's threshold by 14 bisection steps over +-16 mV, and its delay at 2 mV of
+       overdrive
+   * - Chain
+     - ``benches/chain.sp``, exactly as signoff runs it
+     - The untrimmed offsets (the fitted DC of each output at code 32 with search high, with the
+       LO running) and the conversion gain that the model is compared with
+
+The fit (``model/fit.py``) turns these into the model's numbers. The DAC's six bit weights and half-step come
+from a least-squares fit to its nine levels. The conversion is worked out from the mixers'
+equations rather than read off the frozen switches, as the next section explains.
+
+Mixers
+------
+
+With the switch-pair conductances g(t) of the four gates, s = g_p - g_n and c = g_p + g_n for each
+mixer, the RF port at v_r and the amplifier inputs at v_i and v_q, each amplifier takes
+i_i = s_i v_r - c_i v_i, and the 50 ohm source gives (v_s - v_r)/R_s = c_i v_r - s_i v_i + c_q v_r
+- s_q v_q. Eliminating v_r and keeping what reaches baseband (the mean of each periodic factor, and
+the fundamental of the one that multiplies the RF) leaves each channel as a Norton source: a
+current from the fundamental of s / (R_s d), with d = 1/R_s + c_i + c_q, into the admittance
+mean(c - s^2/d), with a small coupling term mean(s_i s_q / d) between the channels. The amplifier's
+input impedance divides that current and its transimpedance gives the output. g(t) comes from the
+lo bench's gate waveforms, averaged over twelve LO periods, through the conductance that the frozen
+switches show against gate voltage. The I and Q Norton currents also carry the gates' quadrature
+error, weighted by conductance, which is the model's eps.
+
+The switches see the amplifier's input common mode of about 0.55 V, so a pair reaches 5% of its
+full conductance only with its gate at 1.33 V (tt), 1.37 V (ss_cold) or 1.28 V (ff_hot). Each pair
+therefore conducts for less than half a period (47 to 48% above that level), and while one mixer
+changes over, the other takes all the RF current. The first cut used the frozen-switch response times 2/pi, which assumes a
+square conductance. It read 0.28 to 0.41 dB under the chain at the three corners, inside the
+0.5 dB row but with little to spare (doc/failures/model_frozen_switch_gain.rst). With the gate
+waveforms it agrees to within 0.09 dB.
+
+Results
+-------
+
+One ``signoff sim signoff/downconverter.toml model --corner X --samples 0 -j 1`` at each corner,
+on the model code of commit f6ee1dd (extracted, reduced lo_core; the other blocks schematic).
+Model figures are the model's; chain figures are the chain bench's in the same run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - Conversion gain, model (worse channel)
+     - 20.90 dB
+     - 19.95 dB
+     - 19.75 dB
+   * - Conversion gain, chain (worse channel)
+     - 20.94 dB
+     - 20.03 dB
+     - 19.76 dB
+   * - Model against chain (gain_error_db, at most 0.5)
+     - 0.045 dB
+     - 0.084 dB
+     - 0.021 dB
+   * - Gate I/Q error, lo bench (gate_phase_error_deg)
+     - 0.337 deg
+     - 0.150 deg
+     - 0.175 deg
+   * - Gate error weighted by conductance, fit (eps)
+     - -0.296 deg
+     - 0.145 deg
+     - -0.158 deg
+   * - Total phase error, model
+     - -0.306 deg
+     - 0.141 deg
+     - -0.164 deg
+   * - Total phase error, chain (signed)
+     - -0.237 deg
+     - 0.143 deg
+     - -0.306 deg
+   * - Image rejection, model (at least 30)
+     - 51.4 dB
+     - 57.7 dB
+     - 56.9 dB
+   * - Image rejection, chain
+     - 53.6 dB
+     - 55.7 dB
+     - 51.3 dB
+   * - Trimmed offset, model (codes I and Q)
+     - -5.06 mV (31, 31)
+     - -5.34 mV (31, 31)
+     - 4.95 mV (32, 32)
+
+The nominal circuit has almost no offset, so the trim lands on one edge of its half step. The
+model's phase error follows the chain's to within 0.14 degrees, and the two channels match to
+0.01 dB and 0.01 degrees in the amplifiers. The model misses 0.14 degrees of the chain's phase error at
+ff_hot. It is built from the gate waveforms and schematic switches, so a coupling in the drawn
+lo_core beyond the gates would escape it, but the difference was not traced further.
+
+Planted fault
+-------------
+
+``tests/faults/bias_q_mirror_width.patch`` types the Q amplifier's bias mirror with w=200 where 20
+was meant. The Q amplifier then carries ten times its bias, its common-mode loop gives up, and the
+model's image rejection falls to -0.6 dB at tt (one ``signoff sim ... model --corner tt`` run on a
+patched copy, in which the model's gain was still within 0.51 dB of that chain's). Smaller slips in
+that mirror barely move the model: half or a tenth of the current turns the Q amplifier by 0.2 and
+0.4 degrees at tt (channel deck alone), because the amplifier's start-up helper stays on when the
+mirror starves it and holds the bias up (at a tenth, its gate sits at 0.77 V in the operating
+point; design review row 23). A slip in the DACs' mirrors moves the DAC step, not the image
+rejection.
+
+What it leaves out
+------------------
+
+The model runs at the nominal corners. The rows that need mismatch are the chain's and the trim's.
+The DAC acts at once, while the transistors settle each trial to 3 mV in 65 ns (the loop bench's
+settle_mv). Noise, nonlinearity, the RF port's capacitance and the LO harmonics above the
+fundamental are not in it. Its decks must run under signoff, which gives ngspice the kit's
+start-up settings (``ngbehavior=hsa``): the same decks run by hand without them gave a switch
+conductance 13% lower at ss_cold.

@@ -22,15 +22,20 @@ channels is removed before reception starts.
 lo_core (the polyphase network, the limiters and the mixer switches) is simulated from its
 extracted layout, with parallel fingers merged (doc/layout.rst, doc/accuracy.rst). tia, trim_dac,
 comparator and bias are schematics (kit transistors with estimated wire loads), and the loop, dac
-and noise benches use the schematic mixer. The figures come from `signoff run
-signoff/downconverter.toml` on commit c25ab6c of 2026-12-21: the three corners of the locked limits
-(tt; ss at 1.62 V and -40 C with high passives; ff at 1.98 V and 125 C with low passives), with
-8 fixed-seed mismatch samples at each corner where the row asks for them. The real-number model is
-not written yet.
+and noise benches and the model's frozen-switch runs use the schematic mixer. The transistor
+figures come from `signoff run signoff/downconverter.toml` on commit c25ab6c of 2026-12-21: the
+three corners of the locked limits (tt; ss at 1.62 V and -40 C with high passives; ff at 1.98 V
+and 125 C with low passives), with 8 fixed-seed mismatch samples at each corner where the row asks
+for them. The circuits and those benches have not changed since. The model and logic figures come
+from one run of the `model`, `sar_rtl` and `sar_flow` benches on commit f6ee1dd (the model at each
+corner).
 
 | Row | Limit | Worst | Where | Typical (tt) |
 |---|---|---|---|---|
 | Image rejection of the chain, every corner | at least 30 dB | 51.3 dB | ff_hot | 53.6 dB |
+| Image rejection from the model, every corner | at least 30 dB | 51.4 dB | tt | 51.4 dB |
+| Model against the chain's conversion gain, every corner | at most 0.5 dB | 0.084 dB | ss_cold | 0.045 dB |
+| Gate I/Q phase error, lo bench in the model run (printed) | none | 0.337 deg | tt | 0.337 deg |
 | I/Q phase error, every corner and sample | at most 2.5 deg | 1.91 deg | ss_cold, sample 1 | 0.24 deg |
 | I/Q gain mismatch, every corner and sample | at most 0.3 dB | 0.17 dB | ff_hot, sample 1 | 0.005 dB |
 | Conversion gain, every corner | at least 18 dB | 19.76 dB | ff_hot | 20.94 dB |
@@ -47,6 +52,17 @@ not written yet.
 | Average DAC step (own row, schematic mixer) | 9 to 11 mV | 9.89 mV | ff_hot | 9.98 mV |
 | Trim-clock edges from release to done (own row) | exactly 8 | 8 | every corner | 8 |
 | Worst duty-cycle error of the gate phases (own row) | at most 3% | 1.46% | ss_cold | 0.66% |
+| Failed checks of the trim logic's bench around the model | none | 0 of 30267 checks | RTL | |
+| Unknown outputs of the trim logic after reset (Icarus) | none | 0 | RTL | |
+| Setup and hold slack of the routed trim logic, 5% derate | at least 0 ns | 0.090 and 0.174 ns | slow and fast | |
+| Routing violations of the trim logic | none | 0 | routed | |
+
+The model (doc/model.rst) takes its parameters at each corner from the lo bench's gate waveforms,
+frozen-switch runs of both channels with the bias block, the comparators' thresholds and one chain
+run, and runs trim_sar inside it in Icarus. Its conversion gain follows the chain's to within
+0.09 dB and its phase error to within 0.14 degree. The planted bias-mirror slip takes its image
+rejection to -0.6 dB. The trim logic's own bench, reset test and flow are in doc/logic.rst, and
+the datasheet for an integrator is doc/datasheet.rst.
 
 The four rows that the drawing moves, against the last run with a schematic lo_core (the
 clean-clone `.ci/run` of commit 3862bf1, whose lo_core still carried estimated wire loads):
@@ -69,8 +85,6 @@ at ss_cold, not to the drawing.
 
 The noise figure is a stretch row and is missed: 25.9 to 29.4 dB over the corners (29.1 dB at tt),
 estimated from .noise with the switches frozen, against 12 dB (see doc/failures/noise_figure.rst).
-The rows for the model and the trim logic's own bench and flow stand in `signoff/pending` with the
-parts that are not built yet.
 
 lo_core has a configuration of its own, `signoff/lo_core.toml`, which ends SIGNOFF PASS: DRC in
 KLayout and Magic, LVS, extraction, the planted missing gate via caught by LVS, and the gate I/Q
@@ -96,37 +110,45 @@ offset to 5.3 mV there. `make montecarlo` runs 50 mismatch samples of the chain 
 CI runs on the submitting machine, which may have only 2 cores, with a 120-minute limit, so its
 cost is counted in CPU-minutes. The table gives the CPU time (user + sys) of one run of each bench
 at tt with `signoff sim signoff/downconverter.toml BENCH --corner tt --samples 0 -j 1`, times the
-runs that `make check` makes of it. The seven benches were run together on the 8-core machine on
-2026-12-21 (commit c25ab6c with the extracted, reduced lo_core). lo_core's own configuration was
-timed as one `signoff run signoff/lo_core.toml -j 1`, and the layout as one `make layout`.
+runs that `make check` makes of it. The first seven benches were run together on the 8-core
+machine on 2026-12-21 (commit c25ab6c with the extracted, reduced lo_core); model and sar_flow
+were run together, and sar_rtl alone, on the code of commit f6ee1dd. lo_core's own configuration
+was timed as one `signoff run signoff/lo_core.toml -j 1`, and the layout as one `make layout`.
 
 | Bench or step | CPU-minutes a run | Runs in `make check` | CPU-minutes |
 |---|---|---|---|
 | chain | 2.42 | 27 (3 corners, and 8 samples at each) | 65.3 |
 | trim | 4.46 | 27 (3 corners, and 8 samples at each) | 120.5 |
 | startup | 3.23 | 3 | 9.7 |
-| loop | 1.87 | 6 (3 corners, and 3 more for the planted fault) | 11.2 |
+| loop | 1.87 | 6 (3 corners, and 3 more for the planted amplifier fault) | 11.2 |
+| model (lo, frozen switches, comparators, chain, Icarus) | 2.91 | 6 (3 corners, and 3 more for the planted bias fault) | 17.5 |
+| sar_flow (OpenROAD flow and OpenSTA) | 3.08 | 1 | 3.1 |
+| sar_rtl | 0.07 | 2 (once, and once for the planted logic fault) | 0.1 |
 | noise | 0.14 | 3 | 0.4 |
 | lo | 0.20 | 3 | 0.6 |
 | dac | 0.12 | 3 | 0.4 |
 | `signoff/lo_core.toml` (DRC, LVS, extraction, 3 lo runs, planted fault) | 1.01 | 1 | 1.0 |
 | `make layout` (drawing, extraction, reduction) | 0.19 | 1 | 0.2 |
-| Total | | | 209.3 |
+| Total | | | 230.0 |
 
 The comparator bench is not run by `make check`, because no row uses it. The estimate is within the
-240 CPU-minute budget for the extracted core. Simulating Magic's extraction as it stands, with
-every finger and dummy, would about double the chain, trim and start-up runs and take the total to
-about 370 CPU-minutes, which is why the benches simulate the reduced netlist (doc/layout.rst,
-doc/accuracy.rst). The `signoff run signoff/downconverter.toml` that gave the results above took
-209 CPU-minutes (user + sys) and 44 minutes of wall time on 6 cores, so a 2-core machine should
-finish CI in about 110 minutes, close to its limit. The chain and trim settings and their accuracy
-are in doc/accuracy.rst.
+260 CPU-minute budget for the model and the flow. Most of a model run is its chain run, which
+the model bench makes exactly as the chain bench does, so the comparison needs no check of a
+looser solver. Simulating Magic's extraction as it stands, with every finger and dummy, would
+about double the chain, trim and start-up runs, which is why the benches simulate the reduced
+netlist (doc/layout.rst, doc/accuracy.rst). The last whole `signoff run
+signoff/downconverter.toml` (commit c25ab6c, without the model and the logic) took 209
+CPU-minutes and 44 minutes of wall time on 6 cores. At 230 CPU-minutes a 2-core machine needs
+about 115 minutes for CI, at the edge of its 120-minute limit. The chain and trim settings and
+their accuracy are in doc/accuracy.rst.
 
 ## Use
 
 | Command | What it does |
 |---|---|
 | `make demo` | One run of the whole chain at the typical corner, printing its figures (about 2 minutes) |
+| `make sar` | The trim logic's self-checking bench around the model and its reset test, in Icarus (a few seconds) |
+| `make flow` | The trim logic through the OpenROAD flow on sky130hd and OpenSTA at the slow and fast corners (about 4 minutes) |
 | `make layout` | Draws lo_core with Magic (`build/gds/lo_core.gds`), extracts it with `signoff extract` and merges its parallel fingers for simulation (`build/extracted/lo_core.reduced.spice`) |
 | `make picture` | Redraws `doc/img/lo_core.png` from the built GDS with KLayout (needs `$PYTHON_EXE` with the klayout module) |
 | `make check` | Builds everything from source, runs the Python tests, runs `signoff run` on each configuration in `signoff/`, and prints `signoff/pending` |
@@ -143,7 +165,8 @@ are in doc/accuracy.rst.
 | ngspice 45 | Every circuit bench, with d_cosim for the trim logic |
 | Magic 8.3 | Draws lo_core from the kit's device generators (`layout/lo_core.tcl`); signoff also runs it for DRC, extraction and LVS, with netgen |
 | KLayout's Python module | The layout figure (`layout/picture.py`, outside CI) |
-| Icarus Verilog | Compiles the trim logic for d_cosim |
+| Icarus Verilog | Compiles the trim logic for d_cosim, and runs the real-number model and the trim logic's own bench |
+| OpenROAD-flow-scripts (`$FLOW_HOME`), with Yosys, OpenROAD and KLayout | Synthesis, place and route of the trim logic on sky130hd, and OpenSTA on the result |
 | SKY130 (`$PDK_ROOT/sky130A`) | Device models, Magic's device generators and the DRC and LVS rules |
 | Python 3 with numpy, pytest and matplotlib | Measurements, tests and plots (`requirements.txt`) |
 
@@ -153,10 +176,12 @@ are in doc/accuracy.rst.
 |---|---|
 | `circuits/` | One SPICE subcircuit per block, and the top level `downconverter.spice` |
 | `layout/` | The Magic script that draws lo_core, the netlist reduction for simulation, and the layout figure's script |
-| `rtl/` | The trim search in SystemVerilog and its d_cosim wrapper |
+| `rtl/` | The trim search in SystemVerilog and its d_cosim wrapper, and in `rtl/bench/` its self-checking bench and reset test |
+| `model/` | The real-number model, its bench, the decks of its block runs, the fit and the command that runs them |
+| `flow/` | The OpenROAD flow's configuration, constraints and STA script for the trim logic |
 | `benches/` | ngspice decks, one per bench that signoff runs |
 | `measure/` | Python measurements used by the benches' post steps, and the tables of the sweeps |
 | `signoff/` | The configurations (the whole downconverter, and lo_core's drawing), the copy of the locked limits, and the pending list |
 | `sweeps/` | Configurations run outside CI: the crossed corners and the Monte Carlo run |
 | `tests/` | Python tests, with planted faults in `tests/faults/` |
-| `doc/` | Design review, datasheet, layout, crossings, Monte Carlo, solver accuracy and notes on design failures |
+| `doc/` | Datasheet, design review, the model, the trim logic, layout, crossings, Monte Carlo, solver accuracy and notes on design failures |

@@ -1,6 +1,5 @@
 """The model bench at one corner: block runs, the fit, the model in Icarus, and the chain."""
 
-import math
 import os
 import re
 import subprocess

@@ -103,21 +103,21 @@ settling are counted. The comparators are strobed only while searching.
 
 .. figure:: img/trim_tt_sample.png
 
-   The search on both channels at tt in one mismatch sample (seed 60002), transistors: each
-   channel's output just before the falling edge of every decision, and the codes. The I output
-   starts at +5.1 mV and Q at -25.4 mV, and after trim they sit at -1.06 and -0.10 mV. From the
-   second sample of one ``signoff sim signoff/downconverter.toml trim --corner tt --samples 2
-   --seed 6`` run on the code of commit f6ee1dd, drawn by ``python3 -m measure.plots trim``.
+   The search on both channels at tt in mismatch sample 6, transistors: each channel's output
+   just before the falling edge of every decision, and the codes. The I output starts at
+   +10.8 mV and Q at +83.2 mV, and after trim they sit at +6.67 and -2.08 mV, inside the 20 mV
+   row. From the trim run tt_sample_6 of the clean-clone ``.ci/run`` of commit 9c4a160, drawn by
+   ``python3 -m measure.plots trim``.
 
 Performance
 -----------
 
-The transistor rows come from one run of ``signoff run signoff/downconverter.toml`` on commit
-c25ab6c of 2026-12-21 over the three corners (tt; ss at 1.62 V and -40 C with high passives; ff at
-1.98 V and 125 C with low passives) and 8 fixed-seed mismatch samples at each where the row asks
-for them. The circuits have not changed since. The model rows come from one model run at each
-corner on commit f6ee1dd, and the logic rows from one run each of ``sar_rtl`` and ``sar_flow`` on
-the same commit.
+Every row comes from the clean-clone ``.ci/run`` of commit 9c4a160 of 2026-12-21, whose
+``make check`` runs ``signoff run signoff/downconverter.toml`` over the three corners (tt; ss at
+1.62 V and -40 C with high passives; ff at 1.98 V and 125 C with low passives) with 8 fixed-seed
+mismatch samples at each where the row asks for them, and ends SIGNOFF PASS. Its transistor
+figures equal those of the earlier run on commit c25ab6c, because the circuits have not changed
+since.
 
 .. list-table::
    :header-rows: 1
@@ -251,8 +251,9 @@ stretch goal too, which the model meets at every corner.
 .. figure:: img/chain_tt.png
 
    Baseband outputs of the chain bench at tt over the recorded period, with a 5 mV peak RF tone at
-   fLO + fLO/256. Transistors with the extracted lo_core, from the tt chain run of the signoff run
-   of commit c25ab6c. Drawn by ``python3 -m measure.plots chain`` from that run folder.
+   fLO + fLO/256. Transistors with the extracted lo_core, from the tt chain run of the
+   clean-clone ``.ci/run`` of commit 9c4a160. Drawn by ``python3 -m measure.plots chain`` from
+   that run folder.
 
 Budget
 ------
@@ -269,10 +270,9 @@ which the model does not carry (ss_cold sample 1, 1.91 degrees and 34.9 dB).
 .. figure:: img/budget.png
 
    Image rejection against total phase error for gain mismatches of 0 to 0.3 dB. Points: the chain
-   bench at the three corners and their mismatch samples (transistors, signoff run of commit
-   f48cd7e, whose circuits and chain bench equal c25ab6c's), the model at the three corners
-   (crosses, model runs on commit f6ee1dd) and each corner's gate phase error on the axis. Drawn
-   by ``python3 -m measure.budget``.
+   bench at the three corners and their mismatch samples (transistors), the model at the three
+   corners (crosses) and each corner's gate phase error on the axis, all from the clean-clone
+   ``.ci/run`` of commit 9c4a160. Drawn by ``python3 -m measure.budget``.
 
 Layout
 ------

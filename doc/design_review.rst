@@ -232,7 +232,8 @@ Where the covering run is not built yet, the row says so and the part stands in
      - minor
      - None in the design, whose helper is meant to keep the amplifier biased. The planted fault
        is the other slip, ten times the current (w=200 for 20), which breaks the Q amplifier.
-     - ``image_rejection`` catches ``tests/faults/bias_q_mirror_width.patch`` (-0.6 dB at tt).
+     - ``image_rejection`` catches ``tests/faults/bias_q_mirror_width.patch`` (-0.87 to 0.13 dB
+       over the corners in CI).
    * - 24
      - The routed trim logic meets setup by 0.090 ns at the slow corner, on the path from cmp_q
        through the decision gates to code_q[1]. The input delay is the comparator's decision

@@ -44,9 +44,10 @@ every output for X or Z throughout.
 
 ``rtl/bench/sar_rtl.sh`` (the ``sar_rtl`` bench, ``make sar``) compiles and runs both and prints
 failures, unknown_outputs and the total of checks. It fails if a bench does not run or made no
-check. On commit f6ee1dd it printed failures = 0, unknown_outputs = 0 and checks = 30267, in
-4.4 CPU-seconds. The planted fault ``tests/faults/trim_sar_q_from_i.patch`` takes the Q decision
-from cmp_i, and the bench then counts 1294 failures.
+check. In the clean-clone ``.ci/run`` of commit 9c4a160 it printed failures = 0,
+unknown_outputs = 0 and checks = 30267 (4.4 CPU-seconds in one run on commit f6ee1dd). The
+planted fault ``tests/faults/trim_sar_q_from_i.patch`` takes the Q decision from cmp_i, and the
+bench then counts 1294 failures.
 
 Flow
 ----
@@ -83,6 +84,6 @@ the detailed router's violations. ``flow/trim_sar.sdc`` holds the constraints:
      - 5 ns to the synchroniser's reset pins, no hold check
      - An asynchronous release that the synchroniser resolves
 
-One run on commit f6ee1dd (``signoff sim signoff/downconverter.toml sar_flow``) gave setup slack
-0.090 ns (slow corner, cmp_q to code_q[1]), hold slack 0.174 ns (fast corner) and 0 routing
-violations, in 3.1 CPU-minutes. At the slow corner the clk to cmp_clk delay is about 0.71 ns.
+The clean-clone ``.ci/run`` of commit 9c4a160 gave setup slack 0.090 ns (slow corner, cmp_q to
+code_q[1]), hold slack 0.174 ns (fast corner) and 0 routing violations. One run on commit f6ee1dd
+(``signoff sim signoff/downconverter.toml sar_flow``) gave the same and took 3.1 CPU-minutes. At the slow corner the clk to cmp_clk delay is about 0.71 ns.

@@ -91,9 +91,11 @@ waveforms it agrees to within 0.09 dB.
 Results
 -------
 
-One ``signoff sim signoff/downconverter.toml model --corner X --samples 0 -j 1`` at each corner,
-on the model code of commit f6ee1dd (extracted, reduced lo_core; the other blocks schematic).
-Model figures are the model's; chain figures are the chain bench's in the same run.
+The model bench at each corner in the clean-clone ``.ci/run`` of commit 9c4a160 (extracted,
+reduced lo_core; the other blocks schematic). Model figures are the model's, and chain figures
+are those of the chain run inside the same model run. One ``signoff sim
+signoff/downconverter.toml model --corner X`` at each corner on commit f6ee1dd gave the same
+numbers.
 
 .. list-table::
    :header-rows: 1
@@ -153,14 +155,16 @@ Planted fault
 -------------
 
 ``tests/faults/bias_q_mirror_width.patch`` types the Q amplifier's bias mirror with w=200 where 20
-was meant. The Q amplifier then carries ten times its bias, its common-mode loop gives up, and the
-model's image rejection falls to -0.6 dB at tt (one ``signoff sim ... model --corner tt`` run on a
-patched copy, in which the model's gain was still within 0.51 dB of that chain's). Smaller slips in
+was meant. The Q amplifier then gets ten times its bias current and no longer works as a
+transimpedance (in the channel deck at tt its gain at the tone drops by 9.3 dB and turns by
+114 degrees), and the model's image rejection falls to between -0.87 and 0.13 dB at the three corners (the faults check
+of the clean-clone ``.ci/run`` of commit 9c4a160). In one ``signoff sim ... model --corner tt`` run
+on a patched copy, the model's gain was still within 0.51 dB of that chain's. Smaller slips in
 that mirror barely move the model: half or a tenth of the current turns the Q amplifier by 0.2 and
 0.4 degrees at tt (channel deck alone), because the amplifier's start-up helper stays on when the
 mirror starves it and holds the bias up (at a tenth, its gate sits at 0.77 V in the operating
-point; design review row 23). A slip in the DACs' mirrors moves the DAC step, not the image
-rejection.
+point; design review row 23). A slip in a DAC's mirror would move that channel's DAC step
+rather than its conversion.
 
 What it leaves out
 ------------------

@@ -22,13 +22,13 @@ channels is removed before reception starts.
 lo_core (the polyphase network, the limiters and the mixer switches) is simulated from its
 extracted layout, with parallel fingers merged (doc/layout.rst, doc/accuracy.rst). tia, trim_dac,
 comparator and bias are schematics (kit transistors with estimated wire loads), and the loop, dac
-and noise benches and the model's frozen-switch runs use the schematic mixer. The transistor
-figures come from `signoff run signoff/downconverter.toml` on commit c25ab6c of 2026-12-21: the
-three corners of the locked limits (tt; ss at 1.62 V and -40 C with high passives; ff at 1.98 V
-and 125 C with low passives), with 8 fixed-seed mismatch samples at each corner where the row asks
-for them. The circuits and those benches have not changed since. The model and logic figures come
-from one run of the `model`, `sar_rtl` and `sar_flow` benches on commit f6ee1dd (the model at each
-corner).
+and noise benches and the model's frozen-switch runs use the schematic mixer. The figures come
+from the clean-clone `.ci/run` of commit 9c4a160 of 2026-12-21, whose `make check` ran `signoff
+run` on both configurations: the three corners of the locked limits (tt; ss at 1.62 V and -40 C
+with high passives; ff at 1.98 V and 125 C with low passives), with 8 fixed-seed mismatch samples
+at each corner where the row asks for them. `signoff/downconverter.toml` ended SIGNOFF PASS with
+its 26 rows and 3 planted faults, and `signoff/lo_core.toml` SIGNOFF PASS. The transistor figures
+equal those of the earlier run on commit c25ab6c, because the circuits have not changed since.
 
 | Row | Limit | Worst | Where | Typical (tt) |
 |---|---|---|---|---|
@@ -61,7 +61,7 @@ The model (doc/model.rst) takes its parameters at each corner from the lo bench'
 frozen-switch runs of both channels with the bias block, the comparators' thresholds and one chain
 run, and runs trim_sar inside it in Icarus. Its conversion gain follows the chain's to within
 0.09 dB and its phase error to within 0.14 degree. The planted bias-mirror slip takes its image
-rejection to -0.6 dB. The trim logic's own bench, reset test and flow are in doc/logic.rst, and
+rejection to between -0.87 and 0.13 dB at the three corners. The trim logic's own bench, reset test and flow are in doc/logic.rst, and
 the datasheet for an integrator is doc/datasheet.rst.
 
 The four rows that the drawing moves, against the last run with a schematic lo_core (the
@@ -136,10 +136,9 @@ The comparator bench is not run by `make check`, because no row uses it. The est
 the model bench makes exactly as the chain bench does, so the comparison needs no check of a
 looser solver. Simulating Magic's extraction as it stands, with every finger and dummy, would
 about double the chain, trim and start-up runs, which is why the benches simulate the reduced
-netlist (doc/layout.rst, doc/accuracy.rst). The last whole `signoff run
-signoff/downconverter.toml` (commit c25ab6c, without the model and the logic) took 209
-CPU-minutes and 44 minutes of wall time on 6 cores. At 230 CPU-minutes a 2-core machine needs
-about 115 minutes for CI, at the edge of its 120-minute limit. The chain and trim settings and
+netlist (doc/layout.rst, doc/accuracy.rst). The clean-clone `.ci/run` of commit 9c4a160 took
+214.7 CPU-minutes (user + sys of the whole run) and 1962 s of wall time on 8 cores. A 2-core
+machine would need about 110 to 115 minutes, at the edge of CI's 120-minute limit. The chain and trim settings and
 their accuracy are in doc/accuracy.rst.
 
 ## Use

@@ -98,8 +98,6 @@ let supply = -1000 * mean(i(vsup))
 
 echo "gate_phase_error_deg = $&worst"
 echo "iq_phase_error_deg = $&iq_error"
-let iq_error_signed = 180 / pi * ph(phase_q / phase_i)
-echo "iq_phase_error_signed_deg = $&iq_error_signed"
 echo "duty_error_pct = $&duty_error"
 echo "overlap_pct = $&overlap"
 echo "quadrature_overlap_error_pct = $&quadrature"

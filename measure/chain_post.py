@@ -8,14 +8,19 @@ from .iq import RecordError, fit_tone, iq_figures
 from .records import read_table, read_values
 
 
-def measure(folder):
+def tones(folder):
+    """The fitted I and Q tones of a chain run, and the RF source's open-circuit peak."""
     folder = Path(folder)
     settings = read_values(folder / "run.log", ["bb_freq_hz", "rf_peak_v"])
     table = read_table(folder / "chain.dat", ["time", "vbi", "vbq"])
     frequency = settings["bb_freq_hz"]
     tone_i = fit_tone(table["time"], table["vbi"], frequency)
     tone_q = fit_tone(table["time"], table["vbq"], frequency)
-    return iq_figures(tone_i, tone_q, settings["rf_peak_v"])
+    return tone_i, tone_q, settings["rf_peak_v"]
+
+
+def measure(folder):
+    return iq_figures(*tones(folder))
 
 
 def main():

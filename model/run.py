@@ -6,7 +6,8 @@ import subprocess
 import sys
 from pathlib import Path
 
-from measure.iq import RecordError, fit_tone, iq_figures
+from measure import chain_post
+from measure.iq import RecordError, iq_figures
 from measure.records import read_table, read_values
 
 from . import fit
@@ -110,14 +111,6 @@ def channel_parameters(place, vdd):
     return curve, amplifier
 
 
-def chain_figures(place):
-    settings = read_values(place / "run.log", ["bb_freq_hz", "rf_peak_v"])
-    table = read_table(place / "chain.dat", ["time", "vbi", "vbq"])
-    tone_i = fit_tone(table["time"], table["vbi"], settings["bb_freq_hz"])
-    tone_q = fit_tone(table["time"], table["vbq"], settings["bb_freq_hz"])
-    return iq_figures(tone_i, tone_q, settings["rf_peak_v"]), tone_i.offset, tone_q.offset
-
-
 def plusargs(parameters):
     return [f"+{name}={value:.9g}" for name, value in parameters.items()]
 
@@ -157,7 +150,7 @@ def main():
         comparators = simulate("threshold", ROOT / "model/decks/threshold.sp", folder, header, netlist)
 
         # the fit
-        lo = read_values(gates / "run.log", ["iq_phase_error_deg", "iq_phase_error_signed_deg"])
+        lo = read_values(gates / "run.log", ["iq_phase_error_deg"])
         grid, waves = gate_waveforms(gates)
         curve, amplifier = channel_parameters(channel, vdd)
         mixers = fit.mixers(grid, waves, curve)
@@ -169,9 +162,10 @@ def main():
         # The untrimmed offset needs the LO running, so it comes from the chain run, which
         # holds code 32 with search high.
         chain = simulate("chain", ROOT / "benches/chain.sp", folder, header, netlist)
-        figures, offset_i, offset_q = chain_figures(chain)
-        parameters["offset_i_mv"] = 1e3 * offset_i
-        parameters["offset_q_mv"] = 1e3 * offset_q
+        tone_i, tone_q, rf_peak = chain_post.tones(chain)
+        figures = iq_figures(tone_i, tone_q, rf_peak)
+        parameters["offset_i_mv"] = 1e3 * tone_i.offset
+        parameters["offset_q_mv"] = 1e3 * tone_q.offset
         for channel in "iq":
             dac = amplifier[channel][2]
             parameters[f"half_{channel}_mv"] = dac["half_mv"]

@@ -1,11 +1,13 @@
 chain: whole downconverter at mid-scale trim, LO and RF tone running
 .include ../circuits/downconverter.spice
 
-.param flo=900e6 fbb={flo/256} rf_peak=5m
+* The outputs settle for 60 ns before the record of one baseband period. Against 150 ns this
+* keeps every figure within the allowances of doc/accuracy.rst.
+.param flo=900e6 fbb={flo/256} rf_peak=5m settling=60n
 .csparam bb_freq_hz={fbb}
 .csparam rf_peak_v={rf_peak}
-.csparam settle={150n}
-.csparam record_end={150n + 1/fbb}
+.csparam settle={settling}
+.csparam record_end={settling + 1/fbb}
 
 vdd vdd 0 {vdd}
 
@@ -30,8 +32,9 @@ rrf_mid rf_mid 0 10meg
 
 * trim held at mid-scale with the half-step on, comparators idle
 xdut lo_p lo_n rf_p rf_n bbi_p bbi_n bbq_p bbq_n iref 0
-+ vdd 0 0 0 0 0 vdd 0 0 0 0 0
-+ vdd cmp_i cmp_q vdd 0 downconverter
++ vdd 0 0 0 0 0 0 vdd vdd vdd vdd vdd
++ vdd 0 0 0 0 0 0 vdd vdd vdd vdd vdd
++ vdd 0 cmp_i cmp_q rdy_i rdy_q vdd 0 downconverter
 
 * specified maximum baseband load
 cl_bbi_p bbi_p 0 2p
@@ -46,7 +49,7 @@ cl_cmp_q cmp_q 0 2f
 * trtol=14 runs in about two thirds of the time of the default 7 with the same
 * figures. KLU at 14 moved the gain at ss_cold by 0.021 dB (doc/accuracy.rst).
 .options trtol=14
-.tran 40p {150n + 1/fbb} 0 40p
+.tran 40p {settling + 1/fbb} 0 40p
 
 .control
 set num_threads=1
@@ -64,5 +67,6 @@ let supply_ma = -isupply * 1e3
 print supply_ma
 print bb_freq_hz
 print rf_peak_v
+rusage all
 .endc
 .end

@@ -1,8 +1,9 @@
-loop: amplifier loop gains, closed-loop bandwidth and trial settling, switches frozen
+loop: amplifier loop gains and closed-loop bandwidth, switches frozen
 .include ../circuits/mixer.spice
 .include ../circuits/tia.spice
 .include ../circuits/trim_dac.spice
 .include ../circuits/bias.spice
+.include ../circuits/comparator.spice
 
 * Each amplifier is built from the two halves of the tia cell so that its loops can be
 * cut, the differential one at the input gates and the common-mode one at the sense
@@ -53,11 +54,26 @@ itn_q 0 gn_q dc 0 ac 0
 vtc_q cma_q cmf_q dc 0 ac 0
 itc_q 0 cma_q dc 0 ac 0
 
-* both DACs at code 32 with the half-step on; bit 4 steps for the settling run
-vc4 c4 0 dc 0 pwl(0 0 20n 0 20.1n {vdd})
+* both DACs at code 32 with the half-step on
 vsearch search 0 {vdd}
-xdac_i vdd c4 0 0 0 0 search mi_p mi_n ib_dac_i vdd 0 trim_dac
-xdac_q vdd c4 0 0 0 0 search mq_p mq_n ib_dac_q vdd 0 trim_dac
+xdac_i vdd 0 0 0 0 0 0 vdd vdd vdd vdd vdd search 0 mi_p mi_n ib_dac_i vdd 0 trim_dac
+xdac_q vdd 0 0 0 0 0 0 vdd vdd vdd vdd vdd search 0 mq_p mq_n ib_dac_q vdd 0 trim_dac
+
+* Both comparators on the outputs, as in the top level, with their clock high and their
+* latches decided. The search holds them so for half of every trial, and it loads the
+* outputs more than the reset state that the receiver sees: pm_diff_deg at ff_hot is
+* 57.68 deg with the clock high and 58.70 deg with it low.
+vclk clk 0 {vdd}
+xcmp_i bbi_p bbi_n clk cmp_i rdy_i vdd 0 comparator
+xcmp_q bbq_p bbq_n clk cmp_q rdy_q vdd 0 comparator
+
+* With the clock high the operating point can also land on the latch's metastable point
+* (it did at tt). The chokes hold each core in the state of the -5 mV input (op high, on
+* low). They carry no current there and are open over the whole sweep.
+lhold_op_i xcmp_i.op vdd 1
+lhold_on_i xcmp_i.on 0 1
+lhold_op_q xcmp_q.op vdd 1
+lhold_on_q xcmp_q.on 0 1
 
 * baseband load, from none to the specified maximum
 cl_bbi_p bbi_p 0 1f
@@ -77,6 +93,7 @@ cw_bbi_n bbi_n 0 8f
 cw_bbq_p bbq_p 0 8f
 cw_bbq_n bbq_n 0 8f
 cw_vcm vcm 0 20f
+cw_clk clk 0 15f
 
 .option klu
 
@@ -93,6 +110,14 @@ set gm_min = 1000
 op
 let vh = v(vdd)
 set high = $&vh
+
+* Both latches must have decided, else the margins are those of a metastable load.
+let split_i = v(xcmp_i.setb) - v(xcmp_i.resetb)
+let split_q = v(xcmp_q.setb) - v(xcmp_q.resetb)
+let decided = (split_i gt vh / 2) * (split_q gt vh / 2)
+set decided = $&decided
+set split_i = $&split_i
+set split_q = $&split_q
 
 * states: (ip,qp) (ip,qn) (in,qp) (in,qn), then every switch off
 foreach state 0 1 2 3 4
@@ -271,57 +296,20 @@ foreach state 0 1 2 3 4
   end
 end
 
-* settling of a 160 mV trial (code 32 to 48) on both channels, final value from DC
-set settle = 0
-foreach run 0 1 2
-  if $run = 0
-    alter vlo_ip = $high
-    alter vlo_in = 0
-    alter vlo_qp = $high
-    alter vlo_qn = 0
-    set cl = 1f
-    set rl = 1e12
-  end
-  if $run = 1
-    set cl = 2p
-    set rl = 20k
-  end
-  if $run = 2
-    alter vlo_qp = 0
-    alter vlo_qn = $high
-  end
-  foreach node bbi_p bbi_n bbq_p bbq_n
-    alter cl_$node = $cl
-  end
-  alter rl_bbi = $rl
-  alter rl_bbq = $rl
-  alter vc4 dc = $high
-  op
-  set final = $curplot
-  alter vc4 dc = 0
-  tran 0.1n 85.1n
-  foreach ch i q
-    let out = v(bb{$ch}_p) - v(bb{$ch}_n)
-    let last = out[length(out) - 1]
-    let residual = 1000 * abs(last - ({$final}.v(bb{$ch}_p) - {$final}.v(bb{$ch}_n)))
-    let step = 1000 * ({$final}.v(bb{$ch}_p) - {$final}.v(bb{$ch}_n) - out[0])
-    echo "settling run $run $ch: step $&step mV, residual $&residual mV"
-    if residual gt $settle
-      set settle = $&residual
-    end
-  end
+if $decided = 1
+  echo "pm_diff_deg = $pm_diff"
+  echo "pm_cm_deg = $pm_cm"
+  echo "pm_diff_running_deg = $pm_diff_run"
+  echo "pm_cm_running_deg = $pm_cm_run"
+  echo "pm_diff_off_deg = $pm_diff_off"
+  echo "pm_cm_off_deg = $pm_cm_off"
+  echo "pm_diff_maxload_deg = $pm_diff_max"
+  echo "gain_margin_db = $gm_min"
+  let bandwidth_mhz = $bw_min / 1e6
+  print bandwidth_mhz
+else
+  echo "no figures: a comparator latch sat undecided (setb - resetb: $split_i V, $split_q V)"
 end
-
-echo "pm_diff_deg = $pm_diff"
-echo "pm_cm_deg = $pm_cm"
-echo "pm_diff_running_deg = $pm_diff_run"
-echo "pm_cm_running_deg = $pm_cm_run"
-echo "pm_diff_off_deg = $pm_diff_off"
-echo "pm_cm_off_deg = $pm_cm_off"
-echo "pm_diff_maxload_deg = $pm_diff_max"
-echo "gain_margin_db = $gm_min"
-let bandwidth_mhz = $bw_min / 1e6
-print bandwidth_mhz
-echo "settle_mv = $settle"
+rusage all
 .endc
 .end

@@ -34,8 +34,8 @@ xtia_i mi_p mi_n bbi_p bbi_n vcm ib_tia_i vdd 0 tia
 xtia_q mq_p mq_n bbq_p bbq_n vcm ib_tia_q vdd 0 tia
 
 * trim at mid-scale with the half-step on
-xdac_i vdd 0 0 0 0 0 vdd mi_p mi_n ib_dac_i vdd 0 trim_dac
-xdac_q vdd 0 0 0 0 0 vdd mq_p mq_n ib_dac_q vdd 0 trim_dac
+xdac_i vdd 0 0 0 0 0 0 vdd vdd vdd vdd vdd vdd 0 mi_p mi_n ib_dac_i vdd 0 trim_dac
+xdac_q vdd 0 0 0 0 0 0 vdd vdd vdd vdd vdd vdd 0 mq_p mq_n ib_dac_q vdd 0 trim_dac
 
 * estimated wire loads of the top level
 cw_mi_p mi_p 0 12f

@@ -6,11 +6,20 @@ startup: limiters and amplifiers from the supply ramp, LO on, RF terminated
 * supply ramp
 vdd vdd 0 pwl(0 0 100n {vdd})
 
-* reference current: bandgap voltage across a kit resistor (120 kohm), copied into the pin
-vbg bg 0 1.2
+* Reference current as the chip makes it: the bandgap voltage across a kit resistor
+* (120 kohm), mirrored into the pin by kit PMOS on the ramping supply. The bandgap is
+* taken to follow vdd 0.3 V below it until it reaches 1.2 V (at vdd = 1.5 V), and the
+* pin gets current only once the mirror has turned on and has headroom. The sink below
+* stands for the bandgap's output branch and gives out as its node nears ground.
+* The mirror is lvt, so that its diode leaves the sink headroom at 1.62 V and -40 C. It
+* copies the resistor current to +1.7% at tt, -0.4% at ss_cold and +3.8% at ff_hot.
+bbg bg 0 v = min(1.2, max(0, v(vdd) - 0.3))
 xrref bg bg_sense 0 sky130_fd_pr__res_high_po w=1.41 l=519.475
 vsense bg_sense 0 0
-fref 0 iref vsense 1
+bsink ref_p 0 i = i(vsense) * (1 - exp(-max(v(ref_p), 0) / 0.05))
+xref_diode ref_p ref_p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xref_mirror ref_out ref_p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
+viref ref_out iref 0
 
 * LO: 0.6 V peak differential, 25 ohm each leg, running from the start
 vlo_p lo_src_p 0 sin(0 0.3 {flo})
@@ -25,8 +34,9 @@ rrf_mid rf_mid 0 10meg
 
 * trim logic in reset: mid-scale with the half-step on, comparators idle
 xdut lo_p lo_n rf_p rf_n bbi_p bbi_n bbq_p bbq_n iref 0
-+ vdd 0 0 0 0 0 vdd 0 0 0 0 0
-+ vdd cmp_i cmp_q vdd 0 downconverter
++ vdd 0 0 0 0 0 0 vdd vdd vdd vdd vdd
++ vdd 0 0 0 0 0 0 vdd vdd vdd vdd vdd
++ vdd 0 cmp_i cmp_q rdy_i rdy_q vdd 0 downconverter
 
 * specified maximum baseband load
 cl_bbi_p bbi_p 0 2p
@@ -46,7 +56,7 @@ cl_cmp_q cmp_q 0 2f
 
 .control
 set num_threads=1
-save vdd bbi_p bbi_n bbq_p bbq_n
+save vdd bbi_p bbi_n bbq_p bbq_n viref#branch
 + xdut.xlo.lo_ip xdut.xlo.lo_in xdut.xlo.lo_qp xdut.xlo.lo_qn
 
 * The print step is 40 points an LO period, for the window check below.
@@ -61,6 +71,9 @@ meas tran cm_i avg v(bbi_p) from=400n to=500n
 meas tran cm_j avg v(bbi_n) from=400n to=500n
 meas tran cm_q avg v(bbq_p) from=400n to=500n
 meas tran cm_r avg v(bbq_n) from=400n to=500n
+meas tran iref_avg avg i(viref) from=400n to=500n
+let iref_ua = 1e6 * iref_avg
+echo "iref_ua = $&iref_ua"
 let final_i = (cm_i + cm_j) / 2
 let final_q = (cm_q + cm_r) / 2
 
@@ -96,5 +109,6 @@ let cm_ns = (max(cm_bad, $t90) - $t90) * 1e9
 let startup_ns = max(gates_ns, cm_ns)
 echo "start-up: gates $&gates_ns ns, common modes $&cm_ns ns (levels $final_i V, $final_q V)"
 echo "startup_ns = $&startup_ns"
+rusage all
 .endc
 .end

@@ -1,6 +1,6 @@
-* comparator: StrongARM with PMOS inputs, NAND set-reset latch, output inverter
+* comparator: StrongARM with PMOS inputs, NAND set-reset latch, output inverter, ready flag
 
-.subckt comparator in_p in_n clk out vdd vss
+.subckt comparator in_p in_n clk out rdy vdd vss
 
 * clock inverter
 xckn clkb clk vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -49,5 +49,20 @@ xb2p qb q vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=
 * output inverter
 xoutn out qb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xoutp out qb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+
+* ready, high from the decision until the reset
+* The trim logic applies a decision at the rising edge of rdy, so rdy must come
+* after out has settled, and the trial that follows must still settle for 65 ns.
+* The long first inverter holds rdy 0.33 to 0.81 ns behind out over the
+* corners, which covers the logic's decision path (flow/trim_sar.sdc).
+xdecn1 decided setb decided_s vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdecn2 decided_s resetb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdecp1 decided setb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdecp2 decided resetb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdlyn decided_b decided vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2.65 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xdlyp decided_b decided vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2.65 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xrdyn rdy decided_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xrdyp rdy decided_b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 .ends comparator

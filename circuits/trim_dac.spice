@@ -1,6 +1,7 @@
 * trim_dac: 6-bit offset-binary current DAC at the amplifier inputs
 
-.subckt trim_dac code5 code4 code3 code2 code1 code0 search out_p out_n ibias vdd vss
+.subckt trim_dac code5 code4 code3 code2 code1 code0 code5_b code4_b code3_b code2_b code1_b code0_b
++ search search_b out_p out_n ibias vdd vss
 
 * reference, ibias (20 uA) is sourced out of the pin
 * a unit is 4/2 um (low-Vt for headroom at 1.62 V) and carries 4.17 uA, so that 2 Iu Rf is 10 mV
@@ -20,35 +21,9 @@ xsink_diode sink_gate sink_gate vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 
 xsink_p out_p sink_gate vss vss sky130_fd_pr__nfet_01v8 w=64 l=4 nf=8 ad=10.44 as=10.44 pd=74.61 ps=74.61
 xsink_n out_n sink_gate vss vss sky130_fd_pr__nfet_01v8 w=64 l=4 nf=8 ad=10.44 as=10.44 pd=74.61 ps=74.61
 
-* switch drivers, a set bit sends its current to out_n
-xinv_a5 bit_b5 code5 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xinv_b5 bit_b5 code5 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xbuf_a5 bit5 bit_b5 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xbuf_b5 bit5 bit_b5 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xinv_a4 bit_b4 code4 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xinv_b4 bit_b4 code4 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xbuf_a4 bit4 bit_b4 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xbuf_b4 bit4 bit_b4 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xinv_a3 bit_b3 code3 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xinv_b3 bit_b3 code3 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xbuf_a3 bit3 bit_b3 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xbuf_b3 bit3 bit_b3 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xinv_a2 bit_b2 code2 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xinv_b2 bit_b2 code2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xbuf_a2 bit2 bit_b2 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xbuf_b2 bit2 bit_b2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xinv_a1 bit_b1 code1 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xinv_b1 bit_b1 code1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xbuf_a1 bit1 bit_b1 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xbuf_b1 bit1 bit_b1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xinv_a0 bit_b0 code0 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xinv_b0 bit_b0 code0 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xbuf_a0 bit0 bit_b0 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xbuf_b0 bit0 bit_b0 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xinv_as search_b search vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xinv_bs search_b search vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xbuf_as search_on search_b vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xbuf_bs search_on search_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* The switch gates take both polarities of each bit straight from the trim logic's
+* output cells, so the DAC carries no drivers of its own. A set bit sends its
+* current to out_n.
 
 * Unit cells. Each bit is one device of 2^k unit fingers: the kit scales its mismatch as
 * 1/sqrt(W L), so it spreads exactly as 2^k separate units would, with far fewer devices
@@ -57,33 +32,33 @@ xbuf_bs search_on search_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as
 
 * bit 5, 32 units
 xu5 cell5 ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=128 l=2 nf=32 ad=19.72 as=19.72 pd=145.9 ps=145.9
-xto_n5 cell5 bit5 out_n vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xto_p5 cell5 bit_b5 out_p vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xto_n5 cell5 code5 out_n vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xto_p5 cell5 code5_b out_p vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * bit 4, 16 units
 xu4 cell4 ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=64 l=2 nf=16 ad=10.44 as=10.44 pd=77.22 ps=77.22
-xto_n4 cell4 bit4 out_n vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xto_p4 cell4 bit_b4 out_p vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xto_n4 cell4 code4 out_n vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xto_p4 cell4 code4_b out_p vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * bit 3, 8 units
 xu3 cell3 ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=2 nf=8 ad=5.8 as=5.8 pd=42.9 ps=42.9
-xto_n3 cell3 bit3 out_n vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xto_p3 cell3 bit_b3 out_p vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xto_n3 cell3 code3 out_n vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xto_p3 cell3 code3_b out_p vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * bit 2, 4 units
 xu2 cell2 ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2 nf=4 ad=3.48 as=3.48 pd=25.74 ps=25.74
-xto_n2 cell2 bit2 out_n vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xto_p2 cell2 bit_b2 out_p vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xto_n2 cell2 code2 out_n vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xto_p2 cell2 code2_b out_p vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * bit 1, 2 units
 xu1 cell1 ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16
-xto_n1 cell1 bit1 out_n vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xto_p1 cell1 bit_b1 out_p vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xto_n1 cell1 code1 out_n vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xto_p1 cell1 code1_b out_p vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * bit 0, 1 unit
 xu0 cell0 ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xto_n0 cell0 bit0 out_n vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xto_p0 cell0 bit_b0 out_p vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xto_n0 cell0 code0 out_n vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xto_p0 cell0 code0_b out_p vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * half-step pair, one half unit fixed on out_p and one moved there while search is high
 * a half unit is two devices of unit size in series, slightly wider to make up for the lower one
@@ -91,6 +66,6 @@ xhalf_fixed_a half_fixed ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4.4 l=2 ad=
 xhalf_fixed_b out_p ibias half_fixed vdd sky130_fd_pr__pfet_01v8_lvt w=4.4 l=2 ad=1.276 as=1.276 pd=9.38 ps=9.38
 xhalf_moved_a half_moved ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4.4 l=2 ad=1.276 as=1.276 pd=9.38 ps=9.38
 xhalf_moved_b cell_half ibias half_moved vdd sky130_fd_pr__pfet_01v8_lvt w=4.4 l=2 ad=1.276 as=1.276 pd=9.38 ps=9.38
-xhalf_to_p cell_half search_on out_p vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xhalf_to_p cell_half search out_p vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xhalf_to_n cell_half search_b out_n vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends trim_dac

@@ -389,3 +389,140 @@ it on the schematic (above), while the lo bench, which measures the gates more f
 change. The full extraction costs about twice the CPU time and would take CI to about 370
 CPU-minutes, so the benches keep the reduced netlist, and the two misses stand in
 ``signoff/pending`` as ``extraction_reduction``.
+
+Chain settling
+--------------
+
+The chain bench now lets the circuit settle for 60 ns before it records one baseband period,
+where it took 150 ns before. The post step fits the last whole period of the record, so it follows
+the shorter run without a change, and the model bench's chain run uses the same deck. We held the
+change to the bench with 150 ns as the reference, at tt and ss_cold, on the tree after commit
+8a4827c with the comparator's rdy interface (lo_core from its reduced extraction, the other blocks
+as schematics). The reference runs were made with the first command and the shortened ones with
+the second:
+
+.. code-block:: sh
+
+   signoff sim signoff/downconverter.toml chain --corner CORNER --samples 0 -j 1 --at settling=150n
+   signoff sim signoff/downconverter.toml chain --corner CORNER --samples 0 -j 1
+
+The 80 ns runs used the second command with the deck's own value at 80 ns, and so did the
+first reference runs with 150 ns, which gave the same figures. The accepted time points
+and Newton iterations are ngspice's own account (``rusage all`` at the end of the deck's control
+block). The offsets are those of the fitted tones, which the model takes as the untrimmed offsets.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Settling
+     - Gain (dB)
+     - Gain mismatch (dB)
+     - Phase error (deg)
+     - Offset I, Q (mV)
+     - Accepted points
+     - Iterations
+     - Within allowance
+   * - tt
+     - 150 ns (reference)
+     - 20.9439
+     - 0.0061
+     - 0.2424
+     - 0.018, 0.016
+     - 11003
+     - 55921
+     -
+   * - tt
+     - 80 ns
+     - 20.9444
+     - 0.0051
+     - 0.2349
+     - 0.020, 0.011
+     - 9238
+     - 47111
+     - yes
+   * - tt
+     - 60 ns (kept)
+     - 20.9446
+     - 0.0046
+     - 0.2447
+     - 0.025, 0.009
+     - 8734
+     - 44593
+     - yes
+   * - ss_cold
+     - 150 ns (reference)
+     - 20.0222
+     - 0.0245
+     - 0.0596
+     - 0.348, 0.368
+     - 11562
+     - 61926
+     -
+   * - ss_cold
+     - 80 ns
+     - 20.0242
+     - 0.0207
+     - 0.0773
+     - 0.354, 0.364
+     - 9718
+     - 52296
+     - yes
+   * - ss_cold
+     - 60 ns (kept)
+     - 20.0264
+     - 0.0160
+     - 0.0840
+     - 0.362, 0.353
+     - 9187
+     - 49508
+     - yes
+
+The largest moves at 60 ns are 0.0085 dB in the gain mismatch and 0.024 degrees in the phase error,
+both at ss_cold. Settling for 60 ns saves a fifth of the iterations at both corners. The CPU time
+(user plus sys of each command) followed the load from other runs on the machine. The 150 and 80 ns
+runs were made one pair after the other and took 104.9 s and 93.0 s at tt and 109.9 s and 98.2 s at
+ss_cold. The 150 and 60 ns runs were made side by side and took 98.5 s and 90.9 s at tt, again
+155.0 s and 125.3 s at tt, and 157.3 s and 129.3 s at ss_cold. The saving lies between 8% and 19%.
+
+The shorter runs follow the reference's own waveform exactly up to their end, so a fit of the
+reference record over a window that starts earlier gives the shortened run's figures (within
+0.0001 dB and 0.0001 degrees at 60 and 80 ns). We used this to look at shorter settling and at two
+mismatch samples at ss_cold, from one run of
+``signoff sim signoff/downconverter.toml chain --corner ss_cold --samples 2 --at settling=150n -j 1``.
+The table gives the largest move against the 150 ns window over tt, ss_cold and its samples 1
+and 2.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Settling
+     - Gain (dB)
+     - Gain mismatch (dB)
+     - Phase error (deg)
+     - Offset (mV)
+   * - 40 ns
+     - 0.0130
+     - 0.0230
+     - 0.074
+     - 0.059
+   * - 50 ns
+     - 0.0070
+     - 0.0144
+     - 0.040
+     - 0.030
+   * - 60 ns
+     - 0.0049
+     - 0.0109
+     - 0.029
+     - 0.022
+   * - 80 ns
+     - 0.0025
+     - 0.0065
+     - 0.036
+     - 0.020
+
+At 40 ns the gain mismatch at ss_cold leaves its allowance, and at 50 ns it takes 0.014 of its
+0.02 dB. At 60 ns every figure keeps at least 45% of its allowance, so the bench settles for 60 ns.
+The slowest part of the settling is the gain mismatch at ss_cold, which still moves by 0.003 to
+0.005 dB between 100 and 150 ns. As in the comparisons above, ff_hot was not run.

@@ -42,13 +42,22 @@ Pins
      - in
      - DAC codes from the trim logic, offset binary. Increasing code raises the differential output
        by 10 mV a step
-   * - search
+   * - code_i5_b..code_i0_b, code_q5_b..code_q0_b
      - in
-     - High while searching. Lowers the differential output by 5 mV, so code 32 gives 0 mV
+     - Complements of the codes, driven by the trim logic's own output cells. The DAC switch
+       gates take both polarities directly and have no drivers of their own
+   * - search, search_b
+     - in
+     - search is high while searching and lowers the differential output by 5 mV, so code 32 gives
+       0 mV. search_b is its complement
    * - cmp_i, cmp_q
      - out
      - Comparator decisions to the trim logic, high when the channel's differential output is
-       positive
+       positive. Held from the decision until the next one
+   * - rdy_i, rdy_q
+     - out
+     - High from the moment the comparator's latch holds its decision until its clock falls. Each
+       rises 0.33 to 0.81 ns after its decision output has settled
    * - vdd, vss
      - supply
      - 1.62 to 1.98 V
@@ -79,15 +88,17 @@ Start-up and trim
 -----------------
 
 The trim logic holds reset while the supply comes up, and with it code 32 and search high on both
-DACs. The limiters and both amplifiers start within 300 ns of the supply reaching 90% (233.5 ns at
-worst, ss_cold), and reset may be released after that with the LO running and the RF port
-terminated or quiet. Two flops synchronise the release. From the third rising edge of the trim
-clock the comparators strobe once a clock, each decision acts on its DAC at once, and the logic
-registers it at the falling edge. A trial bit is kept when its comparator reports a negative
-output. After six decisions the searched output lies in [-10, 0) mV, done rises on the eighth
-rising edge after the release (531 ns in the trim bench, at most nine clocks), search falls and
-the half-step is removed, which leaves the offset in [-5, +5) mV before comparator offset and
-settling are counted. The comparators are strobed only while searching.
+DACs. The limiters and both amplifiers start within 300 ns of the supply reaching 90%, and reset
+may be released after that with the LO running and the RF port terminated or quiet. Two flops
+synchronise the release, so the first decision comes at the third rising edge of the trim clock
+after it. At each rising edge the comparators strobe, and each comparator raises rdy once its latch
+holds the decision, 2.6 to 4.4 ns later. At that edge the channel's code register drops the trial
+bit if the comparator reports a positive output and sets the next trial bit, so the DAC stays still
+while the comparator regenerates and each trial settles for at least 65 ns before the next strobe.
+After six decisions the searched output lies in [-10, 0) mV. done rises and search falls at the
+falling edge after the last decision, when both codes are final, and removing the half-step leaves
+the offset in [-5, +5) mV before comparator offset and settling are counted. The comparators are
+strobed only while searching.
 
 .. list-table::
    :header-rows: 1
@@ -97,8 +108,8 @@ settling are counted. The comparators are strobed only while searching.
    * - Supply at 90% to limiters and amplifiers settled
      - at most 300 ns
    * - Reset release to done
-     - 8 rising edges, at most 9 clocks (640 ns)
-   * - Each trial, comparator decision to the next strobe
+     - 8 rising edges and half a clock, at most 9 clocks (640 ns)
+   * - Each trial, comparator rdy to the next strobe
      - at least 65 ns, settled to 3 mV
 
 .. figure:: img/trim_tt_sample.png
@@ -108,6 +119,77 @@ settling are counted. The comparators are strobed only while searching.
    +10.8 mV and Q at +83.2 mV, and after trim they sit at +6.67 and -2.08 mV, inside the 20 mV
    row. From the trim run tt_sample_6 of the clean-clone ``.ci/run`` of commit 9c4a160, drawn by
    ``python3 -m measure.plots trim``.
+
+Trim logic interface
+--------------------
+
+The trim logic (``rtl/trim_sar.sv``) is synthesised with the integrator's digital block and placed
+beside the IP. Its ports face the IP's pins of the same names, except clk and rst_n.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Description
+   * - clk
+     - in
+     - Trim clock, fLO/64 (14.0625 MHz, 71.1 ns). The integrator derives it from the LO
+       synthesiser's divider chain, so that the strobes keep a fixed phase to the LO
+   * - rst_n
+     - in
+     - Active-low reset, asynchronous assertion, released through two synchroniser flops. It must
+       be held low from power-up until the IP has started (300 ns after vdd reaches 90%), and
+       asserting it again restarts the search
+   * - cmp_i, cmp_q
+     - in
+     - Decisions from the IP's comparators
+   * - rdy_i, rdy_q
+     - in
+     - Decision flags from the IP's comparators. The rising edge clocks that channel's code
+       register
+   * - code_i[5:0], code_q[5:0], code_i_b[5:0], code_q_b[5:0]
+     - out
+     - DAC codes and their complements, mid-scale (32) in reset
+   * - search, search_b
+     - out
+     - High (low) from reset until done
+   * - cmp_clk
+     - out
+     - Comparator clock, the trim clock gated to the six decisions, to the IP's clk pin
+   * - done
+     - out
+     - Rises at the falling edge after the last decision and stays high until reset. The codes are
+       final when it rises
+
+The codes move only at the rdy edges, so a code is final once its channel's last decision has
+been taken, half a clock before done. The search from the release of rst_n to done takes at most
+eight rising edges and half a clock, 604 ns when the release comes just after a rising edge.
+
+The constraints in ``flow/trim_sar.sdc`` assume the wiring between the logic and the IP given
+below. An integrator whose wiring exceeds them must time the logic again.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Assumption
+     - Value
+   * - Load on each output (DAC switch gates, comparator clock inputs and wire)
+     - at most 20 fF
+   * - Transition at each input
+     - at most 0.2 ns
+   * - clk to the comparators' clock input, through cmp_clk and its wire
+     - at most 1 ns
+   * - Strobe to rdy (latest over the corners, 2 mV of overdrive)
+     - 4.32 ns (ss, 125 C, 1.62 V)
+   * - Decision settled ahead of rdy (least over the corners)
+     - 0.37 ns (ff, -40 C, 1.98 V)
+   * - Trim clock uncertainty
+     - 0.2 ns setup, 0.05 ns hold
+
+Each Liberty corner is timed with the comparator's figures at the matching circuit corner (slow
+with ss, -40 C; slow-hot with ss, 125 C; fast with ff, 125 C; fast-cold with ff, -40 C), because
+the comparator and the cells slow down together.
 
 Performance
 -----------

@@ -8,7 +8,11 @@ second reading of the plan and specification. Rows 9 to 15 come from a review of
 which was read as netlists, operating points and waveforms, run again from a clean clone, and
 measured at corners outside the three locked ones. Row 19 tracks the design's thinnest margin,
 row 20 came from putting the drawn lo_core back into the chain, and row 21 tracks the phase
-error's spread at ss_cold.
+error's spread at ss_cold. Rows 25 to 44 come from a review of the built specification, run again
+from a clean clone, measured at crossings outside the locked corners and with 40 mismatch samples
+of the lo bench at ss_cold, and read against the work planned after it: the CI budget and the trim
+timing (rows 25 to 32, 40 and 41), a low-noise amplifier (rows 33, 34, 42 to 44) and a matched,
+redrawn lo_core (rows 34 to 39).
 Where the covering run is not built yet, the row says so and the part stands in
 ``signoff/pending``.
 
@@ -28,7 +32,7 @@ Where the covering run is not built yet, the row says so and the part stands in
      - serious
      - The TIA is designed for at least 10 MHz and 70 degrees of differential margin at every
        corner.
-     - ``loop.settle_mv`` (own row ``trial_settling``, at most 3 mV, every corner) and
+     - ``settle.settle_mv`` (own row ``trial_settling``, at most 3 mV, every corner) and
        ``offset_trimmed`` over corners and mismatch.
    * - 2
      - An input bridge with an unknown band clocks the logic twice on each trim clock edge, since
@@ -242,6 +246,151 @@ Where the covering run is not built yet, the row says so and the part stands in
        STA reads one SPEF, from the kit's typical extraction rules, at both corners.
      - minor
      - None. A decision with a small overdrive moves the output by less than a step either way,
-       and the trial settling is covered by the loop bench with the full 160 mV step.
+       and the trial settling is covered by the settle bench with the full 160 mV step.
      - ``sar_setup_slack``, ``trial_settling`` and ``offset_trimmed`` over corners and mismatch.
-
+   * - 25
+     - CI no longer fits a two-core machine. A clean-clone run took 245 CPU-minutes, and pinned
+       to two cores its rows alone took 117 minutes against CI's 120. Tolerances and step limits
+       are not levers, because 75% of the trim's time loads its 325 MOSFETs at 4.5 iterations a
+       time point.
+     - serious
+     - The chain settles 60 ns before its record, the DAC loses its 28 switch-driver devices, and
+       the planted circuit faults move to short benches (the loop's AC part, the model without its
+       chain run). Measured CI within 190 CPU-minutes and 105 minutes on two cores.
+     - The ledger and the two-core run in the README, and the solver comparisons in
+       doc/accuracy.rst.
+   * - 26
+     - The trim logic set the next trial bit at the strobe itself, while the comparator still
+       showed the previous decision, so the DAC could step by 160 mV during regeneration. done
+       rose and the half-step went at the last strobe, before the LSB was decided. At ff_hot
+       sample 1 the Q search dropped bit 1 at about -2 mV and ended at 7.35 mV.
+     - serious
+     - Each comparator raises rdy once its latch holds the decision, and the channel's code
+       register takes the decision and the next trial bit at that edge. done and search move at
+       the falling edge after the last decision. The model's comparator decides over an aperture.
+     - The aperture case of ``sar_bench``, the trim bench's check that no code moves between a
+       strobe and its rdy, and doc/img/trim_strobe.png.
+   * - 27
+     - The trim time was reported at a flattering phase. A release 33 ns before a rising edge gave
+       531 ns, while the logic allows eight whole clocks.
+     - minor
+     - The trim bench releases reset 300 ps after a rising edge.
+     - ``trim_time`` (604 ns at every corner).
+   * - 28
+     - The comparator outputs enter the code registers unsynchronised, and the last decisions see
+       microvolts, but no failure rate was estimated.
+     - minor
+     - An estimate from the regeneration time constant and the time to the reset.
+     - doc/logic.rst.
+   * - 29
+     - The routed logic was timed at two of its four corners, and an unannotated SPEF or a
+       constraint that matched no pin would have passed.
+     - minor
+     - OpenSTA at slow, fast, slow-hot and fast-cold, failing on unannotated nets, check_setup
+       warnings and unmatched constraints.
+     - ``sar_setup_slack``, ``sar_hold_slack``.
+   * - 30
+     - The benches drove the IP ideally: codes from sources at the rails, iref at full current
+       before vdd rose, comparator inputs from ideal sources at a fixed 0.55 V.
+     - minor
+     - The logic's outputs through the output resistance of the flow's port buffer, a reference
+       that ramps with vdd, and comparator inputs through the amplifier's closed-loop output
+       impedance at each corner's common mode.
+     - trim, startup, comparator and the model's threshold deck.
+   * - 31
+     - The loop bench left out the comparators' load. With their clock high and the latches
+       decided, as for half of every trial, they take 1.3 degrees off the differential margin at
+       ff_hot (59.02 to 57.68 degrees), and 0.3 degree with the clock low.
+     - minor
+     - Both comparators load the outputs in the loop bench, clocked high, the worse state.
+     - ``phase_margin_diff``, ``phase_margin_cm``.
+   * - 32
+     - The datasheet quoted the chain's nominal image rejection (51.3 dB worst corner) and not its
+       worst with mismatch (34.9 dB at ss_cold sample 1), and gave the trim logic no interface.
+     - minor
+     - A mismatch row and a trim logic interface section.
+     - doc/datasheet.rst.
+   * - 33
+     - The noise figure is 25.9 to 29.4 dB against the 12 dB stretch row. The fold's sinks and the
+       input pair dominate under a noise gain near 40.
+     - serious
+     - Planned: the amplifier redesigned within a supply share, with figures for both switch
+       options.
+     - Not yet run. ``noise_figure`` is printed, and the miss is kept in
+       doc/failures/noise_figure.rst.
+   * - 34
+     - The conversion gain misses at a legal crossing with the extracted core (16.98 dB at ss,
+       125 C, 1.62 V, low passives), and larger switches are blocked by the slow frozen
+       low-resistance mode.
+     - serious
+     - Planned: a faster amplifier first, then switches sized for 18.5 dB at every crossing.
+     - Not yet run. ``crossed_corners`` in ``signoff/pending``.
+   * - 35
+     - The LO path sets the phase-error spread at ss_cold. The lo bench over 40 samples gives an
+       rms gate I/Q error of 0.735 degree and a worst of 2.00 degrees, and a 10 mV gate offset
+       moves it by 0.044 deg/mV on the gain stage's NMOS and 0.020 deg/mV on stages 2 to 4.
+     - serious
+     - Planned: limiter stages 1 to 3 sized for at most 0.25 degree rms.
+     - Not yet run. The lo bench Monte Carlo at ss_cold.
+   * - 36
+     - The drawing feeds the LO through on one side. The ip output jog crosses R1_ip, which
+       carries the LO, and half of the 0.67 degree between the ip and in gates is the 0.337
+       degree tt figure.
+     - serious
+     - Planned: the jog clear of R1, the trunks shielded alike, each gate's phase printed, and a
+       layout fault on ``gate_iq_error``.
+     - Not yet run. ``gate_iq_error`` at most 0.2 degree.
+   * - 37
+     - The reduction merges fingers without checking their widths, m or continuation lines, and
+       the 0.052 dB gain shift it causes is not explained. The switches' 5 um fingers sit on a
+       width-bin edge of the kit's nfet models.
+     - minor
+     - Planned: refuse what cannot be merged, and show the cause.
+     - Not yet run. ``extraction_reduction`` in ``signoff/pending``.
+   * - 38
+     - Two comments say what the devices are not. The vcm hold capacitor is 0.5 pF where the
+       comment says 2 pF, and limiter stage 3's PMOS is 5/0.35 where the comment claims the gain
+       stage's ratio.
+     - minor
+     - Planned: device and comment made to agree with the amplifier and limiter rework.
+     - Not yet done.
+   * - 39
+     - The crossing table's nominal phase error of 1.01 degree at ff, -40 C, 1.98 V, low passives
+       comes from the schematic core, and a run with the extracted core gives 0.03 degree.
+     - minor
+     - Planned: the crossings rerun on the extracted core, with at most 0.5 degree at every
+       crossing.
+     - Not yet run. ``make crossings``.
+   * - 40
+     - Moving the codes to the falling edge would leave 35 ns of settling where the trial
+       settling row assumes 65 ns, so a 2.14 mV residual would become about 16 mV.
+     - serious
+     - Decisions are applied at the comparator's rdy, 2.5 to 5.0 ns after the strobe, so every
+       trial keeps at least 65 ns.
+     - ``trial_settling`` and ``offset_trimmed``, and the rdy times in the trim bench's log.
+   * - 41
+     - The named levers saved about 50 CPU-minutes against 20 to 40 added by the same work
+       (release at the worst phase, drive cells at 14 outputs).
+     - serious
+     - The drive cells are an output resistance and an edge, not transistors, and each bench's
+       cost is measured and kept in a ledger.
+     - The README ledger.
+   * - 42
+     - The amplifier could be designed for switches that the LO path's rework then changes. From
+       20 to 12 ohm of Ron the noise gain rises from about 40 to 61, and 12 dB becomes 14.6 dB.
+     - serious
+     - Planned: noise and settling met with both switch options, and the noise rerun after the
+       switches are chosen.
+     - Not yet run. ``noise_figure`` at both options.
+   * - 43
+     - The 14 mA were not split, and a 30 mS input stage with larger switches and limiters
+       together can exceed them.
+     - serious
+     - Shares at tt: amplifiers with their bias 7.0 mA, LO path 5.0 mA, the rest 1.5 mA.
+     - Not yet run. Supply split in the README with the amplifier rework.
+   * - 44
+     - Start-up margin is spent unseen. It is 233.5 ns at ss_cold against 300, and a ramped
+       reference, larger mirrors and a 2 pF hold capacitor all slow it.
+     - minor
+     - At most 270 ns at ss_cold in each rework, and settling before measurement checked again.
+     - ``startup`` with the ramped reference.

@@ -14,8 +14,17 @@ and trim benches take minutes. A tone at fLO + df with open-circuit peak A comes
 where G is each channel's conversion gain at the tone, phi each amplifier's phase at the tone, and
 eps the extra lag of the Q gates beyond 90 degrees. A tone below the LO (df negative) turns each
 phi the other way, as any real filter does. Each DAC is six bit weights and a half-step while
-search is high, counted from code 32 with search high, and each comparator decides whether its
-output lies above its own threshold at the rising edge of cmp_clk, a clock-to-output delay later.
+search is high, counted from code 32 with search high, and the outputs follow the codes at once.
+Each comparator strobes at the rising edge of cmp_clk (t_s) and decides on its output averaged
+over its aperture W:
+
+.. code-block:: text
+
+   cmp_i = mean(bb_i over t_s .. t_s + W) > threshold_i,   shown from t_s + d_out
+   rdy_i = 1                                                from t_s + d_rdy until cmp_clk falls
+
+and likewise for Q. A strobe that cmp_clk ends before d_out or d_rdy gives no decision or no rdy,
+as a comparator reset before its latch settles, and the model stops unless 0 < W < d_out < d_rdy.
 With g = G_q / G_i and the total phase error phi = eps + phi_q - phi_i, the image rejection is
 
 .. code-block:: text
@@ -25,7 +34,8 @@ With g = G_q / G_i and the total phase error phi = eps + phi_q - phi_i, the imag
 so 2.5 degrees with 0.3 dB gives 31.1 dB. The bench ``model/model_bench.sv`` releases reset, lets
 ``trim_sar`` search, reads the trimmed offsets, and then records one baseband period of the tone
 and takes the wanted and image components of I - jQ, as a receiver's image-reject combiner would.
-``tests/test_model.py`` checks that it reproduces the equation and trims to half a step.
+``tests/test_model.py`` checks that it reproduces the equation and trims to half a step, and that
+the comparator keeps its delays and averages over its aperture.
 
 Parameters
 ----------
@@ -34,7 +44,8 @@ Every parameter is a plusarg, written by ``model/run.py`` into ``model.args`` in
 model stops if one is missing. ``model/run.py`` is the command of the ``model`` bench of
 ``signoff/downconverter.toml``, which runs at each corner with the corner's header and netlist
 (``$SIGNOFF_HEADER``, ``$SIGNOFF_NETLIST``: lo_core extracted and reduced, the other leaf blocks
-as schematics) and makes these runs:
+as schematics) and makes these runs. The ``model_ir`` bench runs the same command with
+``--without-chain``, which leaves out the last one.
 
 .. list-table::
    :header-rows: 1
@@ -54,15 +65,20 @@ as schematics) and makes these runs:
        with search high
    * - Comparators
      - ``model/decks/threshold.sp``
-     - Each comparator's threshold by 14 bisection steps over +-16 mV, and its delay at 2 mV of
-       overdrive
+     - Each comparator's threshold by 14 bisection steps over +-16 mV, and its output and rdy
+       delays at 2 mV of overdrive (cmp_delay_ns, rdy_delay_ns). The run fails without either
+   * - Regeneration
+     - ``model/decks/regeneration.sp``
+     - The comparator's reversal time, which sets the aperture, and its regeneration time
+       constant (doc/logic.rst)
    * - Chain
      - ``benches/chain.sp``, exactly as signoff runs it
      - The untrimmed offsets (the fitted DC of each output at code 32 with search high, with the
-       LO running) and the conversion gain that the model is compared with
+       LO running) and the conversion gain that the model is compared with. ``model_ir`` takes the
+       offsets from the frozen-switch run at the same code instead
 
 The fit (``model/fit.py``) turns these into the model's numbers. The DAC's six bit weights and half-step come
-from a least-squares fit to its nine levels. The conversion is worked out from the mixers'
+from a least-squares fit to its nine levels, and the aperture is twice the reversal time. The conversion is worked out from the mixers'
 equations rather than read off the frozen switches, as the next section explains.
 
 Mixers
@@ -88,14 +104,64 @@ square conductance. It read 0.28 to 0.41 dB under the chain at the three corners
 0.5 dB row but with little to spare (doc/failures/model_frozen_switch_gain.rst). With the gate
 waveforms it agrees to within 0.09 dB.
 
+Comparator
+----------
+
+A StrongARM comparator does not sample its input at one instant. While clk is high its input pair
+charges the two internal nodes, and the input keeps steering that charge until the latch begins to
+regenerate, so what it decides on is roughly the input averaged over that first part of the strobe.
+The regeneration deck measures this by turning the input over from +1 mV to -1 mV at a time after
+the strobe (clk at vdd/2) and bisecting that time to 10 ps. The comparator follows the +1 mV part
+when the turn comes later than the reversal time, which is thus the middle of its sensitivity. The
+model averages its output evenly over a window from the strobe with its middle there, so the
+aperture is twice the reversal time.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - Reversal time (regeneration deck)
+     - 0.639 ns
+     - 1.100 ns
+     - 0.521 ns
+   * - Aperture W
+     - 1.28 ns
+     - 2.20 ns
+     - 1.04 ns
+   * - Output delay d_out at 2 mV (threshold deck)
+     - 2.33 ns
+     - 3.22 ns
+     - 2.09 ns
+   * - rdy delay d_rdy at 2 mV (threshold deck)
+     - 3.28 ns
+     - 4.46 ns
+     - 2.95 ns
+
+The figures are those of the ``model_ir`` runs below. In an exploratory run at tt, not kept in the
+tree, reversals between unequal levels (1 mV against 10 mV either way) put 9% and 91% of the
+comparator's sensitivity at 0.43 and 0.96 ns, so it is bunched about its middle and lies inside
+the model's window of 0 to 1.28 ns. The deck drives the comparator from ideal sources, so the
+kickback into the amplifier's output impedance is not in the aperture.
+
+The aperture is what makes a DAC that moves during a decision matter in the model. The outputs
+still follow the codes at once, because the earlier trim logic, which moved the DAC at the strobe,
+already fails the logic's aperture cases without any settling in the model (doc/logic.rst). The
+amplifier itself would have moved the output by only about a tenth of a step within the window
+(window over twice the closed-loop time constant, from the loop bench's 21.2 and 17.5 MHz at tt and
+ss_cold in the clean-clone run of commit 9c4a160), so the model overstates how far such a decision
+is pushed, not whether the logic moves the DAC while the comparator decides.
+
 Results
 -------
 
 The model bench at each corner in the clean-clone ``.ci/run`` of commit 9c4a160 (extracted,
-reduced lo_core; the other blocks schematic). Model figures are the model's, and chain figures
-are those of the chain run inside the same model run. One ``signoff sim
-signoff/downconverter.toml model --corner X`` at each corner on commit f6ee1dd gave the same
-numbers.
+reduced lo_core; the other blocks schematic), with the earlier trim logic and a model without
+aperture or rdy. Model figures are the model's, and chain figures are those of the chain run
+inside the same model run. One ``signoff sim signoff/downconverter.toml model --corner X`` at each
+corner on commit f6ee1dd gave the same numbers.
 
 .. list-table::
    :header-rows: 1
@@ -151,6 +217,65 @@ model's phase error follows the chain's to within 0.14 degrees, and the two chan
 ff_hot. It is built from the gate waveforms and schematic switches, so a coupling in the drawn
 lo_core beyond the gates would escape it, but the difference was not traced further.
 
+With the present trim logic, the aperture and rdy, and the reworked threshold deck, the model and
+``model_ir`` benches were run once at each corner named below with ``signoff sim
+signoff/downconverter.toml BENCH --corner X --samples 0 -j 1`` on the working tree of commit
+8a4827c. The chain inside the model run at tt gave 20.94 dB (worse channel) and 53.3 dB of image rejection.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - model, tt
+     - model_ir, tt
+     - model_ir, ss_cold
+     - model_ir, ff_hot
+   * - Image rejection, model (at least 30)
+     - 51.42 dB
+     - 51.42 dB
+     - 57.65 dB
+     - 56.88 dB
+   * - Conversion gain, model (worse channel)
+     - 20.90 dB
+     - 20.90 dB
+     - 19.95 dB
+     - 19.75 dB
+   * - Model against chain (gain_error_db)
+     - 0.044 dB
+     -
+     -
+     -
+   * - Untrimmed offset the trim starts from (I)
+     - 0.025 mV (chain)
+     - 0.019 mV (frozen switches)
+     - 0.37 mV (frozen switches)
+     - -0.14 mV (frozen switches)
+   * - Trimmed offset, model (codes I and Q)
+     - -5.05 mV (31, 31)
+     - -5.06 mV (31, 31)
+     - -5.33 mV (31, 31)
+     - 4.91 mV (32, 32)
+   * - done after release
+     - 566.7 ns
+     - 566.7 ns
+     - 566.7 ns
+     - 566.7 ns
+   * - CPU time (user + sys)
+     - 2.37 min
+     - 1.05 min (1.50 in a second run)
+     - 1.30 min
+     - 1.16 min
+
+``model_ir`` is the model without the chain run, and the planted bias fault below is aimed at its
+own row (model_image_rejection, at least 30 dB at every corner), so the fault reruns 1 to 2
+CPU-minutes a corner rather than the whole model bench. Without the chain it has no untrimmed
+offset with the LO running, and it starts the trim from the DC output of the frozen-switch run at
+code 32 with search high, which lacks the LO's self-mixing. The image rejection does not depend on
+that offset: the bench takes the wanted and image tones from whole periods of the tone, which
+reject DC exactly, and the trim only moves DC. At tt both benches gave 51.4244 dB, and the two
+offsets moved the trimmed offset by 6 uV and the codes not at all. The locked rows image_rejection
+and model_agreement stay on the ``model`` bench.
+
 Planted fault
 -------------
 
@@ -158,8 +283,11 @@ Planted fault
 was meant. The Q amplifier then gets ten times its bias current and no longer works as a
 transimpedance (in the channel deck at tt its gain at the tone drops by 9.3 dB and turns by
 114 degrees), and the model's image rejection falls to between -0.87 and 0.13 dB at the three corners (the faults check
-of the clean-clone ``.ci/run`` of commit 9c4a160). In one ``signoff sim ... model --corner tt`` run
-on a patched copy, the model's gain was still within 0.51 dB of that chain's. Smaller slips in
+of the clean-clone ``.ci/run`` of commit 9c4a160, on the model bench). In one ``signoff sim ... model --corner tt`` run
+on a patched copy, the model's gain was still within 0.51 dB of that chain's. The fault now fails
+the ``model_ir`` row. The patch applied to a copy of the present tree, and ``signoff sim
+signoff/downconverter.toml model_ir --corner X --samples 0 -j 1`` there gave -0.62 dB (tt),
+-0.87 dB (ss_cold) and 0.13 dB (ff_hot), in 1.3, 1.9 and 1.1 CPU-minutes. Smaller slips in
 that mirror barely move the model: half or a tenth of the current turns the Q amplifier by 0.2 and
 0.4 degrees at tt (channel deck alone), because the amplifier's start-up helper stays on when the
 mirror starves it and holds the bias up (at a tenth, its gate sits at 0.77 V in the operating
@@ -170,8 +298,9 @@ What it leaves out
 ------------------
 
 The model runs at the nominal corners. The rows that need mismatch are the chain's and the trim's.
-The DAC acts at once, while the transistors settle each trial to 3 mV in 65 ns (the loop bench's
-settle_mv). Noise, nonlinearity, the RF port's capacitance and the LO harmonics above the
-fundamental are not in it. Its decks must run under signoff, which gives ngspice the kit's
+The DAC acts at once, while the transistors settle each trial to 3 mV in 65 ns (the trial_settling
+row). The comparators have no noise and no metastability (doc/logic.rst estimates the latter), and
+their aperture comes from ideal sources. Noise, nonlinearity, the RF port's capacitance and the LO
+harmonics above the fundamental are not in it. Its decks must run under signoff, which gives ngspice the kit's
 start-up settings (``ngbehavior=hsa``): the same decks run by hand without them gave a switch
 conductance 13% lower at ss_cold.

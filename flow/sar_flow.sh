@@ -1,5 +1,5 @@
 #!/usr/bin/env bash
-# trim_sar through the stock OpenROAD flow (sky130hd), then OpenSTA at the slow and fast corners
+# trim_sar through the stock OpenROAD flow (sky130hd), then OpenSTA at four corners
 set -euo pipefail
 
 root=$PWD
@@ -17,24 +17,45 @@ if ! "${orfs[@]}" finish > "$work/flow.log" 2>&1; then
 fi
 
 # static timing, one corner a session
-for corner in slow fast; do
-  SAR_CORNER=$corner "${orfs[@]}" run RUN_SCRIPT="$root/flow/sta.tcl" RUN_LOG_NAME_STEM=sta_$corner \
-    > "$work/sta_$corner.log" 2>&1 || true
+corners=(slow fast slow_hot fast_cold)
+logs=()
+failed=0
+for corner in "${corners[@]}"; do
+  log=$work/sta_$corner.log
+  logs+=("$log")
+  if ! SAR_CORNER=$corner "${orfs[@]}" run RUN_SCRIPT="$root/flow/sta.tcl" RUN_LOG_NAME_STEM=sta_$corner \
+      > "$log" 2>&1; then
+    grep '^sta: ' "$log" >&2 || true
+    echo "sar_flow: STA failed at $corner, see $log" >&2
+    failed=1
+  fi
 done
-setup=$(awk '$1 == "sta" && $3 == "setup_slack_ns" {print $4}' "$work"/sta_{slow,fast}.log | sort -g | head -n 1)
-hold=$(awk '$1 == "sta" && $3 == "hold_slack_ns" {print $4}' "$work"/sta_{slow,fast}.log | sort -g | head -n 1)
-count=$(cat "$work"/sta_{slow,fast}.log | grep -c '^sta .*_slack_ns ' || true)
-if [[ $count != 4 ]]; then
-  echo "sar_flow: STA gave $count of 4 slacks, see $work/sta_slow.log and $work/sta_fast.log" >&2
+if (( failed )); then
+  exit 1
+fi
+setup=$(awk '$1 == "sta" && $3 == "setup_slack_ns" {print $4}' "${logs[@]}" | sort -g | head -n 1)
+hold=$(awk '$1 == "sta" && $3 == "hold_slack_ns" {print $4}' "${logs[@]}" | sort -g | head -n 1)
+count=$(cat "${logs[@]}" | grep -c '^sta .*_slack_ns ' || true)
+if [[ $count != $((2 * ${#corners[@]})) ]]; then
+  echo "sar_flow: STA gave $count of $((2 * ${#corners[@]})) slacks, see $work/sta_*.log" >&2
   exit 1
 fi
 
+# reports that must exist
+reports=$work/reports/sky130hd/trim_sar/base
+drc=$reports/5_route_drc.rpt
+required=("$drc")
+for corner in "${corners[@]}"; do
+  required+=("$reports/sta_${corner}_checks.rpt")
+done
+for report in "${required[@]}"; do
+  if [[ ! -f $report ]]; then
+    echo "sar_flow: no report at $report" >&2
+    exit 1
+  fi
+done
+
 # routing violations
-drc=$work/reports/sky130hd/trim_sar/base/5_route_drc.rpt
-if [[ ! -f $drc ]]; then
-  echo "sar_flow: no detailed-routing report at $drc" >&2
-  exit 1
-fi
 violations=$(grep -c '^ *violation type' "$drc" || true)
 route_log=$work/logs/sky130hd/trim_sar/base/5_2_route.log
 last=$(grep -o 'Number of violations = [0-9]*' "$route_log" | tail -n 1 | grep -o '[0-9]*$' || true)

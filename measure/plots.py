@@ -19,7 +19,7 @@ from .records import read_table  # noqa: E402
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 TRIAL = re.compile(rf"^trial (\d+): t ({NUMBER}) ns, code_i ({NUMBER}), code_q ({NUMBER}), "
-                   rf"out_i ({NUMBER}) mV, out_q ({NUMBER}) mV$")
+                   rf"out_i ({NUMBER}) mV, out_q ({NUMBER}) mV(?:, rdy_i {NUMBER} ns, rdy_q {NUMBER} ns)?$")
 MEASURED = re.compile(rf"^\s*(pre_i|pre_q|post_i|post_q)\s*=\s*({NUMBER})(?:\s|$)")
 LIMIT_MV = 20
 HALF_STEP_MV = 5
@@ -143,7 +143,65 @@ def trim_record(folder, output):
     bottom.grid(alpha=0.3)
     bottom.legend(fontsize=7, loc="upper right")
     bottom.set_xticks(steps, ["start"] + [str(trial.number) for trial in record.trials] + ["end"])
-    bottom.set_xlabel("decision (outputs just before its falling clock edge)")
+    bottom.set_xlabel("decision (outputs just before its strobe)")
+
+    figure.tight_layout()
+    figure.savefig(output)
+    plt.close(figure)
+
+
+def read_strobe(path):
+    """The trim bench's waveforms around one strobe: time, strobe, cmp, rdy, code and output."""
+    path = Path(path)
+    if not path.is_file():
+        raise RecordError(f"{path} is missing")
+    rows = []
+    for number, line in enumerate(path.read_text(errors="replace").splitlines(), start=1):
+        words = line.split()
+        if not words:
+            continue
+        try:
+            values = [float(word) for word in words]
+        except ValueError:
+            raise RecordError(f"{path}:{number}: garbled line: {line.strip()[:80]}") from None
+        # wrdata gives the scale before each vector
+        if len(values) != 10 or any(values[index] != values[0] for index in (2, 4, 6, 8)):
+            raise RecordError(f"{path}:{number}: expected time and five vectors")
+        if not all(math.isfinite(value) for value in values):
+            raise RecordError(f"{path}:{number}: a value is not finite")
+        rows.append([values[0]] + values[1::2])
+    if len(rows) < 20:
+        raise RecordError(f"{path} holds {len(rows)} rows, too few for a strobe")
+    times = [row[0] for row in rows]
+    if any(later <= earlier for earlier, later in zip(times, times[1:])):
+        raise RecordError(f"{path}: time does not rise")
+    return tuple(tuple(column) for column in zip(*rows))
+
+
+def strobe_record(folder, output):
+    """Strobe, comparator decision, rdy and the I code around one strobe of the trim search."""
+    folder = Path(folder)
+    time, strobe, decision, ready, code_i, out_i = read_strobe(folder / "trim_strobe.txt")
+    start = next(t for t, level in zip(time, strobe) if level > max(strobe) / 2)
+    time_ns = [1e9 * (t - start) for t in time]
+
+    figure, (top, bottom) = plt.subplots(2, 1, sharex=True, figsize=(6.4, 4.0), dpi=100,
+                                         gridspec_kw={"height_ratios": [3, 2]})
+    top.plot(time_ns, strobe, label="comparator clock (strobe)")
+    top.plot(time_ns, decision, label="cmp_i (decision)")
+    top.plot(time_ns, ready, "--", label="rdy_i")
+    top.set_ylabel("V")
+    top.grid(alpha=0.3)
+    top.legend(fontsize=7, loc="center right")
+    top.set_title(f"one strobe of the trim search at {folder.name}", fontsize=9)
+
+    bottom.step(time_ns, code_i, where="post", color="tab:red", label="code_i")
+    bottom.set_ylabel("DAC code I", color="tab:red")
+    bottom.grid(alpha=0.3)
+    right = bottom.twinx()
+    right.plot(time_ns, [1e3 * value for value in out_i], color="0.3", linewidth=1)
+    right.set_ylabel("bbi_p - bbi_n (mV)", color="0.3")
+    bottom.set_xlabel("time from the strobe (ns)")
 
     figure.tight_layout()
     figure.savefig(output)
@@ -154,17 +212,18 @@ def main(arguments=None):
     arguments = sys.argv[1:] if arguments is None else list(arguments)
 
     # the first form took a chain folder and the output alone
-    if arguments and arguments[0] not in ("chain", "trim", "-h", "--help"):
+    if arguments and arguments[0] not in ("chain", "trim", "strobe", "-h", "--help"):
         arguments = ["chain"] + arguments
 
     parser = argparse.ArgumentParser(description=__doc__)
     commands = parser.add_subparsers(dest="command", required=True)
-    for name, text in (("chain", "a chain run folder"), ("trim", "a trim run folder")):
+    for name, text in (("chain", "a chain run folder"), ("trim", "a trim run folder"),
+                       ("strobe", "a trim run folder")):
         command = commands.add_parser(name)
         command.add_argument("folder", help=text)
         command.add_argument("output", help="the PNG to write")
     arguments = parser.parse_args(arguments)
-    draw = {"chain": chain_record, "trim": trim_record}[arguments.command]
+    draw = {"chain": chain_record, "trim": trim_record, "strobe": strobe_record}[arguments.command]
     try:
         draw(arguments.folder, arguments.output)
     except RecordError as error:

@@ -104,6 +104,19 @@ def conversion(mix, out):
     }
 
 
+def aperture(reversal_ns):
+    """Width of the model's decision window (ns) from the comparator's reversal time.
+
+    The regeneration deck turns the comparator's input over at a bisected time after the
+    strobe, and the comparator follows the part before the turn when it comes later than
+    reversal_ns. The model averages its output over a window from the strobe, and the window
+    with its middle at that time is twice as wide.
+    """
+    if not (math.isfinite(reversal_ns) and reversal_ns > 0):
+        raise RecordError(f"the comparator's reversal time {reversal_ns} ns is not a positive number")
+    return 2.0 * reversal_ns
+
+
 def dac(levels):
     """Offset, bit weights and half-step of one channel's DAC from its levels.
 

@@ -13,16 +13,17 @@ module model_bench;
 
   logic clk = 1'b0;
   logic rst_n;
-  logic cmp_i, cmp_q, cmp_clk, search, done;
-  logic [5:0] code_i, code_q;
+  logic cmp_i, cmp_q, rdy_i, rdy_q, cmp_clk, search, search_b, done;
+  logic [5:0] code_i, code_q, code_i_b, code_q_b;
   real bb_i, bb_q;
 
   trim_sar sar (
-      .clk, .rst_n, .cmp_i, .cmp_q, .code_i, .code_q, .search, .cmp_clk, .done
+      .clk, .rst_n, .cmp_i, .cmp_q, .rdy_i, .rdy_q, .code_i, .code_i_b, .code_q, .code_q_b,
+      .search, .search_b, .cmp_clk, .done
   );
 
   downconverter_model model (
-      .code_i, .code_q, .search, .cmp_clk, .cmp_i, .cmp_q, .bb_i, .bb_q
+      .code_i, .code_q, .search, .cmp_clk, .cmp_i, .cmp_q, .rdy_i, .rdy_q, .bb_i, .bb_q
   );
 
   // trim clock, first rising edge half a period in, as in the trim bench

@@ -1,5 +1,6 @@
 """The model bench at one corner: block runs, the fit, the model in Icarus, and the chain."""
 
+import argparse
 import os
 import re
 import subprocess
@@ -17,6 +18,7 @@ F_LO = 900e6
 GATES = ("ip", "qp", "in", "qn")
 SWITCH_POINTS = 21
 DAC_CODES = (0, 1, 2, 4, 8, 16, 32, 63)
+REGENERATION = ("reversal_ns", "regeneration_tau_ps", "decision_1uv_ns", "rdy_after_out_ns")
 
 # what ngspice prints when a run can't be trusted
 FAILED = re.compile(
@@ -111,6 +113,15 @@ def channel_parameters(place, vdd):
     return curve, amplifier
 
 
+def comparator_parameters(threshold, regeneration):
+    """Thresholds and delays from the threshold deck, and the decision aperture and
+    regeneration figures from the regeneration deck."""
+    values = read_values(threshold / "run.log", ["threshold_i_mv", "threshold_q_mv", "cmp_delay_ns", "rdy_delay_ns"])
+    regenerating = read_values(regeneration / "run.log", list(REGENERATION))
+    values["aperture_ns"] = fit.aperture(regenerating["reversal_ns"])
+    return values, regenerating
+
+
 def plusargs(parameters):
     return [f"+{name}={value:.9g}" for name, value in parameters.items()]
 
@@ -133,7 +144,11 @@ def icarus(folder, parameters):
     ])
 
 
-def main():
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--without-chain", action="store_true",
+                        help="skip the chain run, and start the trim from the frozen-switch offset")
+    options = parser.parse_args(argv)
     try:
         folder = Path(os.environ["SIGNOFF_DIR"])
         header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
@@ -147,7 +162,8 @@ def main():
         # block runs at the corner
         gates = simulate("lo", ROOT / "benches/lo.sp", folder, header, netlist)
         channel = simulate("channel", ROOT / "model/decks/channel.sp", folder, header, netlist)
-        comparators = simulate("threshold", ROOT / "model/decks/threshold.sp", folder, header, netlist)
+        threshold = simulate("threshold", ROOT / "model/decks/threshold.sp", folder, header, netlist)
+        regeneration = simulate("regeneration", ROOT / "model/decks/regeneration.sp", folder, header, netlist)
 
         # the fit
         lo = read_values(gates / "run.log", ["iq_phase_error_deg"])
@@ -156,21 +172,27 @@ def main():
         mixers = fit.mixers(grid, waves, curve)
         out = fit.outputs(mixers, [amplifier[c][0] for c in "iq"], [amplifier[c][1] for c in "iq"])
         parameters = fit.conversion(mixers, out)
-        thresholds = read_values(comparators / "run.log", ["threshold_i_mv", "threshold_q_mv", "cmp_delay_ns"])
-        parameters.update(thresholds)
-
-        # The untrimmed offset needs the LO running, so it comes from the chain run, which
-        # holds code 32 with search high.
-        chain = simulate("chain", ROOT / "benches/chain.sp", folder, header, netlist)
-        tone_i, tone_q, rf_peak = chain_post.tones(chain)
-        figures = iq_figures(tone_i, tone_q, rf_peak)
-        parameters["offset_i_mv"] = 1e3 * tone_i.offset
-        parameters["offset_q_mv"] = 1e3 * tone_q.offset
+        comparators, regenerating = comparator_parameters(threshold, regeneration)
+        parameters.update(comparators)
         for channel in "iq":
             dac = amplifier[channel][2]
             parameters[f"half_{channel}_mv"] = dac["half_mv"]
             for bit, weight in enumerate(dac["weights_mv"]):
                 parameters[f"weight_{channel}{bit}_mv"] = weight
+
+        # The untrimmed offset needs the LO running, so it comes from the chain run, which
+        # holds code 32 with search high. Without the chain the trim starts from the
+        # frozen-switch offset at that code, which moves the codes but not the tone.
+        figures = None
+        if options.without_chain:
+            for channel in "iq":
+                parameters[f"offset_{channel}_mv"] = amplifier[channel][2]["static_offset_mv"]
+        else:
+            chain = simulate("chain", ROOT / "benches/chain.sp", folder, header, netlist)
+            tone_i, tone_q, rf_peak = chain_post.tones(chain)
+            figures = iq_figures(tone_i, tone_q, rf_peak)
+            parameters["offset_i_mv"] = 1e3 * tone_i.offset
+            parameters["offset_q_mv"] = 1e3 * tone_q.offset
 
         model = icarus(folder, parameters)
     except (RecordError, RunError, OSError) as error:
@@ -179,17 +201,22 @@ def main():
 
     for channel in "iq":
         print(f"dac_static_offset_{channel}_mv = {amplifier[channel][2]['static_offset_mv']:.4f}")
-    for name in ("gate_error_deg", "phase_i_deg", "phase_q_deg", "threshold_i_mv", "threshold_q_mv", "cmp_delay_ns"):
+    for name in ("gate_error_deg", "phase_i_deg", "phase_q_deg", "threshold_i_mv", "threshold_q_mv",
+                 "aperture_ns", "cmp_delay_ns", "rdy_delay_ns"):
         print(f"fit_{name} = {parameters[name]:.6g}")
+    for name, value in regenerating.items():
+        print(f"comparator_{name} = {value:.6g}")
     for name, value in model.items():
         print(f"model_{name} = {value:.6g}")
-    print(f"chain_gain_i_db = {figures.gain_i_db:.6g}")
-    print(f"chain_gain_q_db = {figures.gain_q_db:.6g}")
-    print(f"chain_image_rejection_db = {figures.image_rejection_db:.6g}")
-
     print(f"gate_phase_error_deg = {lo['iq_phase_error_deg']:.6g}")
     print(f"image_rejection_db = {model['image_rejection_db']:.6g}")
     print(f"gain_db = {min(model['gain_i_db'], model['gain_q_db']):.6g}")
+    if figures is None:
+        return 0
+
+    print(f"chain_gain_i_db = {figures.gain_i_db:.6g}")
+    print(f"chain_gain_q_db = {figures.gain_q_db:.6g}")
+    print(f"chain_image_rejection_db = {figures.image_rejection_db:.6g}")
     error = max(abs(model["gain_i_db"] - figures.gain_i_db), abs(model["gain_q_db"] - figures.gain_q_db))
     print(f"gain_error_db = {error:.6g}")
     return 0

@@ -2,32 +2,36 @@
 
 // trim_sar searches the 6-bit trim DAC codes of both channels together, MSB
 // first and one bit a clock, from the signs that the comparators read at the
-// baseband outputs. A comparator strobes at the rising edge and its decision
-// drives the DAC at once through gates, together with the next trial bit, so
-// each trial settles for nearly a whole clock, and the state register takes
-// the decision at the falling edge. Reset holds mid-scale with search high,
-// and its release passes two synchroniser flops, so the third rising edge
-// after release strobes the MSB and the eighth strobes the LSB. done rises
-// with the LSB decision and search then falls to remove the half-step.
+// baseband outputs. A comparator strobes at the rising edge and raises rdy once
+// its latch holds the decision. Each channel's code register takes that
+// decision and the next trial bit on its own rdy, so the DAC stays still while
+// the comparator regenerates and each trial then settles for nearly a whole
+// clock. Reset holds mid-scale with search high, and its release passes two
+// synchroniser flops, so the third rising edge after release strobes the MSB
+// and the eighth the LSB. done rises and search falls at the falling edge after
+// the LSB decision, when both codes are final.
 module trim_sar (
     input  logic       clk,
     input  logic       rst_n,
     input  logic       cmp_i,
     input  logic       cmp_q,
+    input  logic       rdy_i,
+    input  logic       rdy_q,
     output logic [5:0] code_i,
+    output logic [5:0] code_i_b,
     output logic [5:0] code_q,
+    output logic [5:0] code_q_b,
     output logic       search,
+    output logic       search_b,
     output logic       cmp_clk,
     output logic       done
 );
 
   logic [1:0] sync;
   logic       ready;
-  logic [5:0] strobed;
-  logic [5:0] trial;
-  logic [5:0] kept_i, kept_q;
-  logic [5:0] decided_i, decided_q;
+  logic [5:0] under;
   logic       gate;
+  logic [5:0] next_i, next_q;
 
   // reset synchroniser
   always_ff @(posedge clk or negedge rst_n)
@@ -36,39 +40,47 @@ module trim_sar (
 
   assign ready = sync[1];
 
-  // bit under decision, one-hot, advanced at the strobe
-  always_ff @(posedge clk or negedge ready)
+  // bit under decision (one-hot), strobe gate and done, moved while clk is low
+  always_ff @(negedge clk or negedge ready)
     if (!ready) begin
-      strobed <= '0;
-      done    <= 1'b0;
-    end else if (done) begin
-      strobed <= '0;
-    end else begin
-      strobed <= (strobed == '0) ? 6'b100000 : strobed >> 1;
-      done    <= strobed[1];
+      under <= 6'b100000;
+      gate  <= 1'b0;
+      done  <= 1'b0;
+    end else if (gate) begin
+      under <= under >> 1;
+      gate  <= ~under[0];
+      done  <= under[0];
+    end else if (!done) begin
+      gate  <= 1'b1;
     end
 
   // A trial bit stays set when its comparator reads the output below zero.
-  assign decided_i = (kept_i & ~strobed) | (strobed & {6{~cmp_i}});
-  assign decided_q = (kept_q & ~strobed) | (strobed & {6{~cmp_q}});
+  assign next_i = (code_i & ~under) | (under & {6{~cmp_i}}) | (under >> 1);
+  assign next_q = (code_q & ~under) | (under & {6{~cmp_q}}) | (under >> 1);
 
-  // decisions registered half a clock after the strobe
-  always_ff @(negedge clk or negedge ready)
+  // Both polarities come from registers of their own, because an inverter
+  // after the register would cost the trial its last fraction of a nanosecond
+  // at the slow corner.
+  always_ff @(posedge rdy_i or negedge ready)
     if (!ready) begin
-      kept_i <= '0;
-      kept_q <= '0;
-      gate   <= 1'b0;
+      code_i   <= 6'b100000;
+      code_i_b <= 6'b011111;
     end else begin
-      kept_i <= decided_i;
-      kept_q <= decided_q;
-      gate   <= ~done;
+      code_i   <= next_i;
+      code_i_b <= ~next_i;
     end
 
-  // DAC codes
-  assign trial  = done ? 6'b000000 : (strobed == '0) ? 6'b100000 : strobed >> 1;
-  assign code_i = decided_i | trial;
-  assign code_q = decided_q | trial;
-  assign search = ~done;
+  always_ff @(posedge rdy_q or negedge ready)
+    if (!ready) begin
+      code_q   <= 6'b100000;
+      code_q_b <= 6'b011111;
+    end else begin
+      code_q   <= next_q;
+      code_q_b <= ~next_q;
+    end
+
+  assign search   = ~done;
+  assign search_b = done;
 
   // The gate changes only while clk is low, so the comparator clock never
   // carries a short pulse.

@@ -36,6 +36,10 @@ name = "loop"
 deck = "benches/loop.sp"
 
 [[bench]]
+name = "settle"
+deck = "benches/settle.sp"
+
+[[bench]]
 name = "dac"
 deck = "benches/dac.sp"
 
@@ -51,7 +55,7 @@ unit = "deg"
 
 [[spec]]
 name = "trial_settling"
-figure = "loop.settle_mv"
+figure = "settle.settle_mv"
 max = 3
 unit = "mV"
 
@@ -212,7 +216,8 @@ def test_missing_crossing_fails(tmp_path):
     assert run(folder, config, doc) == 1
     generated = " ".join(table(doc).split())
     assert generated.count("missing **FAIL**") == 4
-    assert "loop: no pm_diff_deg, settle_mv, gain_margin_db at 1 of its 2 crossings (ff_125_1v98_low)" in generated
+    assert "loop: no pm_diff_deg, gain_margin_db at 1 of its 2 crossings (ff_125_1v98_low)" in generated
+    assert "settle: no settle_mv at 1 of its 2 crossings (ff_125_1v98_low)" in generated
     assert "dac: no half_step_mv at 1 of its 2 crossings (ff_125_1v98_low)" in generated
 
 

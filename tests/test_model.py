@@ -120,6 +120,13 @@ def dac_levels(weights_mv, half_mv, zero_mv):
     return levels
 
 
+def test_aperture_is_the_window_centred_on_the_reversal():
+    assert fit.aperture(0.65) == pytest.approx(1.3)
+    for bad in (0.0, -0.1, math.nan):
+        with pytest.raises(RecordError):
+            fit.aperture(bad)
+
+
 def test_dac_fit_recovers_weights_half_step_and_offset():
     weights = [9.8, 20.3, 39.5, 80.9, 159.0, 321.0]
     result = fit.dac(dac_levels(weights, -4.8, -317.0))
@@ -150,6 +157,32 @@ def test_channel_parameters_fail_on_a_missing_line(tmp_path):
         run.channel_parameters(tmp_path, 1.8)
 
 
+def comparator_logs(tmp_path, threshold_text):
+    threshold = tmp_path / "threshold"
+    regeneration = tmp_path / "regeneration"
+    threshold.mkdir()
+    regeneration.mkdir()
+    (threshold / "run.log").write_text(threshold_text)
+    (regeneration / "run.log").write_text(
+        "reversal_ns = 0.64\nregeneration_tau_ps = 126\ndecision_1uv_ns = 4.28\nrdy_after_out_ns = 0.92\n")
+    return threshold, regeneration
+
+
+def test_comparator_parameters_take_the_aperture_and_rdy_delay(tmp_path):
+    logs = comparator_logs(tmp_path, "threshold_i_mv = 0.1\nthreshold_q_mv = -0.1\ncmp_delay_ns = 2.3\n"
+                                     "rdy_delay_ns = 3.2\n")
+    values, regenerating = run.comparator_parameters(*logs)
+    assert values["rdy_delay_ns"] == pytest.approx(3.2)
+    assert values["aperture_ns"] == pytest.approx(1.28)
+    assert regenerating["regeneration_tau_ps"] == pytest.approx(126)
+
+
+def test_comparator_parameters_fail_without_the_rdy_delay(tmp_path):
+    logs = comparator_logs(tmp_path, "threshold_i_mv = 0.1\nthreshold_q_mv = -0.1\ncmp_delay_ns = 2.3\n")
+    with pytest.raises(RecordError):
+        run.comparator_parameters(*logs)
+
+
 def test_deck_keeps_only_cells_that_the_netlist_lacks(tmp_path):
     netlist = tmp_path / "cells.spice"
     netlist.write_text(".subckt lo_core a b\n.ends lo_core\n.subckt tia a b\n.ends tia\n")
@@ -167,7 +200,8 @@ def model_arguments(**changes):
     values = {
         "gain_i": 11.0, "gain_q": 11.0 * 10 ** (0.2 / 20), "phase_i_deg": -15.0, "phase_q_deg": -15.5,
         "gate_error_deg": 1.2, "offset_i_mv": 47.0, "offset_q_mv": -123.0, "half_i_mv": -5.0,
-        "half_q_mv": -5.0, "threshold_i_mv": 0.0, "threshold_q_mv": 0.0, "cmp_delay_ns": 2.0,
+        "half_q_mv": -5.0, "threshold_i_mv": 0.0, "threshold_q_mv": 0.0, "aperture_ns": 1.3,
+        "cmp_delay_ns": 2.0, "rdy_delay_ns": 3.0,
     }
     for bit in range(6):
         values[f"weight_i{bit}_mv"] = 10.0 * 2**bit
@@ -214,8 +248,89 @@ def test_model_trims_both_channels_to_half_a_step(model_image):
     assert values["done_ns"] < 640
 
 
-def test_model_stops_on_a_missing_parameter(model_image):
-    arguments = [argument for argument in model_arguments() if not argument.startswith("+gain_q=")]
+@pytest.mark.parametrize("name", ["gain_q", "rdy_delay_ns", "aperture_ns"])
+def test_model_stops_on_a_missing_parameter(model_image, name):
+    arguments = [argument for argument in model_arguments() if not argument.startswith(f"+{name}=")]
     code, values = run_model(model_image, arguments)
     assert code != 0
     assert "image_rejection_db" not in values
+
+
+# The I code steps from 31 to 33 (-10 to +10 mV) at a given time after the strobe, or
+# before it when the time is negative, and the Q code stays at 31.
+COMPARATOR_BENCH = """
+`timescale 1ns / 1ps
+module comparator_bench;
+  logic [5:0] code_i = 6'd31, code_q = 6'd31;
+  logic cmp_clk = 1'b0;
+  logic cmp_i, cmp_q, rdy_i, rdy_q;
+  real step_ns, high_ns;
+  downconverter_model model (.code_i, .code_q, .search(1'b1), .cmp_clk, .cmp_i, .cmp_q, .rdy_i, .rdy_q,
+                             .bb_i(), .bb_q());
+  initial begin
+    if (!$value$plusargs("step_ns=%f", step_ns)) $fatal(1, "step_ns");
+    if (!$value$plusargs("high_ns=%f", high_ns)) $fatal(1, "high_ns");
+    if (step_ns < 0) code_i = 6'd33;
+    #10 cmp_clk = 1'b1;
+    fork
+      if (step_ns >= 0) #(step_ns) code_i = 6'd33;
+      #(high_ns) cmp_clk = 1'b0;
+      begin
+        @(posedge cmp_i) $display("cmp_i_rose_ns = %.3f", $realtime - 10.0);
+      end
+      begin
+        @(posedge rdy_i) $display("rdy_i_rose_ns = %.3f", $realtime - 10.0);
+        @(negedge rdy_i) $display("rdy_i_fell_ns = %.3f", $realtime - 10.0);
+      end
+    join_none
+    #40 $display("cmp_i = %0d", cmp_i);
+    $display("cmp_q = %0d", cmp_q);
+    $display("rdy_i = %0d", rdy_i);
+    $finish;
+  end
+endmodule
+"""
+
+
+@pytest.fixture(scope="module")
+def comparator_image(tmp_path_factory):
+    if shutil.which("iverilog") is None:
+        pytest.fail("iverilog is needed to test the model")
+    folder = tmp_path_factory.mktemp("comparator")
+    (folder / "comparator_bench.sv").write_text(COMPARATOR_BENCH)
+    image = folder / "comparator.vvp"
+    subprocess.run(["iverilog", "-g2012", "-o", str(image), str(folder / "comparator_bench.sv"),
+                    str(run.ROOT / "model/downconverter_model.sv")], check=True)
+    return image
+
+
+def strobe(image, step_ns, high_ns=35.5):
+    code, values = run_model(image, model_arguments(offset_i_mv=0.0, offset_q_mv=0.0)
+                             + [f"+step_ns={step_ns}", f"+high_ns={high_ns}"])
+    assert code == 0
+    return values
+
+
+def test_comparator_decides_after_its_delays_and_rdy_falls_with_the_clock(comparator_image):
+    values = strobe(comparator_image, step_ns=20.0)
+    assert values["cmp_i"] == 0 and values["cmp_q"] == 0
+    values = strobe(comparator_image, step_ns=-1.0)
+    assert values["cmp_i"] == 1 and values["cmp_q"] == 0
+    assert values["cmp_i_rose_ns"] == pytest.approx(2.0, abs=0.01)
+    assert values["rdy_i_rose_ns"] == pytest.approx(3.0, abs=0.01)
+    assert values["rdy_i_fell_ns"] == pytest.approx(35.5, abs=0.01)
+
+
+def test_comparator_averages_the_output_over_its_aperture(comparator_image):
+    # The mean over the 1.3 ns window is above zero once +10 mV holds for more than half
+    # of it, so a step 0.55 ns after the strobe still counts and one at 0.75 ns not.
+    assert strobe(comparator_image, step_ns=0.0)["cmp_i"] == 1
+    assert strobe(comparator_image, step_ns=0.55)["cmp_i"] == 1
+    assert strobe(comparator_image, step_ns=0.75)["cmp_i"] == 0
+    assert strobe(comparator_image, step_ns=1.5)["cmp_i"] == 0
+
+
+def test_comparator_reset_before_its_decision_gives_none(comparator_image):
+    values = strobe(comparator_image, step_ns=-1.0, high_ns=1.5)
+    assert values["cmp_i"] == 0 and values["rdy_i"] == 0
+    assert "cmp_i_rose_ns" not in values and "rdy_i_rose_ns" not in values

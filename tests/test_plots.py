@@ -3,6 +3,7 @@
 import pytest
 
 from measure.iq import RecordError
+from measure import plots
 from measure.plots import main, read_trim
 
 LOG = """Note: Simulation executed
@@ -80,3 +81,55 @@ def test_missing_log_or_output_fails(tmp_path):
 def test_chain_usage_without_a_command_still_reads_a_chain_folder(tmp_path, capsys):
     assert main([str(tmp_path), str(tmp_path / "chain.png")]) == 1
     assert "missing" in capsys.readouterr().err
+
+
+def strobe_lines(rows):
+    return "\n".join(" ".join(f"{row[0]:.6e} {value:.6e}" for value in row[1:]) for row in rows) + "\n"
+
+
+def strobe_rows(count=40):
+    # strobe at 2 ns, decision and rdy at 4 ns, code from 16 to 24 at rdy
+    rows = []
+    for index in range(count):
+        t = 0.25e-9 * index
+        strobe = 1.8 if t >= 2e-9 else 0.0
+        ready = 1.8 if t >= 4e-9 else 0.0
+        rows.append((t, strobe, 0.0, ready, 24 if ready else 16, -0.16))
+    return rows
+
+
+def test_strobe_record_draws(tmp_path):
+    (tmp_path / "trim_strobe.txt").write_text(strobe_lines(strobe_rows()))
+    plots.strobe_record(tmp_path, tmp_path / "strobe.png")
+    assert (tmp_path / "strobe.png").stat().st_size > 1000
+
+
+def test_strobe_columns_in_order(tmp_path):
+    (tmp_path / "trim_strobe.txt").write_text(strobe_lines(strobe_rows()))
+    time, strobe, decision, ready, code_i, out_i = plots.read_strobe(tmp_path / "trim_strobe.txt")
+    assert time[8] == pytest.approx(2e-9)
+    assert (strobe[7], strobe[8]) == (0.0, 1.8)
+    assert (code_i[15], code_i[16]) == (16, 24)
+    assert out_i[0] == pytest.approx(-0.16)
+
+
+@pytest.mark.parametrize("damage", ["missing", "garbled", "short", "scale", "backwards"])
+def test_strobe_record_refuses_bad_input(tmp_path, damage):
+    rows = strobe_rows()
+    text = strobe_lines(rows)
+    if damage == "garbled":
+        text = text.replace("1.800000e+00", "1.8x", 1)
+    elif damage == "short":
+        text = strobe_lines(rows[:5])
+    elif damage == "scale":
+        lines = text.splitlines()
+        words = lines[3].split()
+        words[2] = "9.9e-9"
+        lines[3] = " ".join(words)
+        text = "\n".join(lines) + "\n"
+    elif damage == "backwards":
+        text = strobe_lines(rows[::-1])
+    if damage != "missing":
+        (tmp_path / "trim_strobe.txt").write_text(text)
+    with pytest.raises(RecordError):
+        plots.read_strobe(tmp_path / "trim_strobe.txt")

@@ -43,8 +43,16 @@ vc2 c2 0 0
 vc1 c1 0 0
 vc0 c0 0 0
 vsearch search 0 {vdd}
-xdac_i c5 c4 c3 c2 c1 c0 search mi_p mi_n ib_dac_i vdd 0 trim_dac
-xdac_q c5 c4 c3 c2 c1 c0 search mq_p mq_n ib_dac_q vdd 0 trim_dac
+* complements, as the trim logic's output cells give them
+bc5_b c5_b 0 v = v(vdd) - v(c5)
+bc4_b c4_b 0 v = v(vdd) - v(c4)
+bc3_b c3_b 0 v = v(vdd) - v(c3)
+bc2_b c2_b 0 v = v(vdd) - v(c2)
+bc1_b c1_b 0 v = v(vdd) - v(c1)
+bc0_b c0_b 0 v = v(vdd) - v(c0)
+bsearch_b search_b 0 v = v(vdd) - v(search)
+xdac_i c5 c4 c3 c2 c1 c0 c5_b c4_b c3_b c2_b c1_b c0_b search search_b mi_p mi_n ib_dac_i vdd 0 trim_dac
+xdac_q c5 c4 c3 c2 c1 c0 c5_b c4_b c3_b c2_b c1_b c0_b search search_b mq_p mq_n ib_dac_q vdd 0 trim_dac
 
 * specified maximum baseband load
 cl_bbi_p bbi_p 0 2p

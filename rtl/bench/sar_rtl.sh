@@ -10,7 +10,7 @@ mkdir -p "$out"
 model_args=(
   +gain_i=10 +gain_q=10 +phase_i_deg=0 +phase_q_deg=0 +gate_error_deg=0
   +offset_i_mv=0 +offset_q_mv=0 +half_i_mv=-5 +half_q_mv=-5
-  +threshold_i_mv=0 +threshold_q_mv=0 +cmp_delay_ns=2.5
+  +threshold_i_mv=0 +threshold_q_mv=0 +aperture_ns=1.3 +cmp_delay_ns=2.5 +rdy_delay_ns=3.5
 )
 for bit in 0 1 2 3 4 5; do
   model_args+=("+weight_i${bit}_mv=$((10 << bit))" "+weight_q${bit}_mv=$((10 << bit))")

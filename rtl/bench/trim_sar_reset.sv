@@ -12,20 +12,25 @@ module trim_sar_reset;
 
   logic       clk;
   logic       rst_n;
-  logic       cmp_i, cmp_q;
-  logic [5:0] code_i, code_q;
-  logic       search, cmp_clk, done;
+  logic       cmp_i, cmp_q, rdy_i, rdy_q;
+  logic [5:0] code_i, code_q, code_i_b, code_q_b;
+  logic       search, search_b, cmp_clk, done;
 
   trim_sar dut (
-      .clk    (clk),
-      .rst_n  (rst_n),
-      .cmp_i  (cmp_i),
-      .cmp_q  (cmp_q),
-      .code_i (code_i),
-      .code_q (code_q),
-      .search (search),
-      .cmp_clk(cmp_clk),
-      .done   (done)
+      .clk     (clk),
+      .rst_n   (rst_n),
+      .cmp_i   (cmp_i),
+      .cmp_q   (cmp_q),
+      .rdy_i   (rdy_i),
+      .rdy_q   (rdy_q),
+      .code_i  (code_i),
+      .code_i_b(code_i_b),
+      .code_q  (code_q),
+      .code_q_b(code_q_b),
+      .search  (search),
+      .search_b(search_b),
+      .cmp_clk (cmp_clk),
+      .done    (done)
   );
 
   downconverter_model model (
@@ -35,6 +40,8 @@ module trim_sar_reset;
       .cmp_clk(cmp_clk),
       .cmp_i  (cmp_i),
       .cmp_q  (cmp_q),
+      .rdy_i  (rdy_i),
+      .rdy_q  (rdy_q),
       .bb_i   (),
       .bb_q   ()
   );
@@ -65,8 +72,11 @@ module trim_sar_reset;
 
   task automatic sample_outputs();
     sample_one("code_i", $isunknown(code_i));
+    sample_one("code_i_b", $isunknown(code_i_b));
     sample_one("code_q", $isunknown(code_q));
+    sample_one("code_q_b", $isunknown(code_q_b));
     sample_one("search", $isunknown(search));
+    sample_one("search_b", $isunknown(search_b));
     sample_one("cmp_clk", $isunknown(cmp_clk));
     sample_one("done", $isunknown(done));
   endtask
@@ -80,7 +90,7 @@ module trim_sar_reset;
     end
   end
 
-  always @(clk or rst_n) begin
+  always @(clk or rst_n or rdy_i or rdy_q) begin
     #0.001;
     sample_outputs();
   end
@@ -129,11 +139,11 @@ module trim_sar_reset;
     interrupt(6, HIGH_NS + 0.001, 1.3 * PERIOD_NS);
     #(12 * PERIOD_NS);
 
-    // right after the edge that raises done
+    // right after the falling edge that raises done
     set_offsets(355.0, -390.0);
     rst_n = 1'b0;
     release_after_rise(HIGH_NS + 20.0);
-    interrupt(8, 0.001, 0.5);
+    interrupt(8, HIGH_NS + 0.001, 0.5);
     #(12 * PERIOD_NS);
 
     // after done, released on a rising edge

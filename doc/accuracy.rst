@@ -526,3 +526,56 @@ At 40 ns the gain mismatch at ss_cold leaves its allowance, and at 50 ns it take
 0.02 dB. At 60 ns every figure keeps at least 45% of its allowance, so the bench settles for 60 ns.
 The slowest part of the settling is the gain mismatch at ss_cold, which still moves by 0.003 to
 0.005 dB between 100 and 150 ns. As in the comparisons above, ff_hot was not run.
+
+Trim release phase
+------------------
+
+The trim bench now releases reset 300 ps after a rising edge of the trim clock, the worst phase,
+where it released 33 ns before one. The first strobe moves from 178 to 214 ns, the untrimmed
+offset is read over the 100 ns before it, and the run ends 24 LO periods after the trimmed offset
+has settled (606 LO periods in all, 542 before). We held the change to a copy of the bench with
+the earlier clock phase, release and windows (``build/scratch/trim_oldphase.sp``, not kept), on
+the same circuit and logic, at tt and ss_cold:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Release
+     - Untrimmed offset (mV)
+     - Trimmed offset (mV)
+     - Codes I, Q
+     - done_ns
+   * - tt
+     - 33 ns before an edge (reference)
+     - 0.015
+     - 5.039
+     - 31, 31
+     - 566.8
+   * - tt
+     - 300 ps after an edge
+     - 0.018
+     - 5.038
+     - 31, 31
+     - 604.2
+   * - ss_cold
+     - 33 ns before an edge (reference)
+     - 0.373
+     - 5.295
+     - 31, 31
+     - 566.8
+   * - ss_cold
+     - 300 ps after an edge
+     - 0.374
+     - 5.295
+     - 31, 31
+     - 604.2
+
+The offsets agree to within 0.003 mV, and done_ns grows by the 37.4 ns that the later phase
+loses in the synchroniser, as intended. The settling before the first strobe is not a lever in
+this bench: the release must come just after a rising edge, so the synchroniser alone puts the
+first strobe three clocks after the start, long after the chain has settled (the chain bench
+settles in 60 ns, above). The run grows by 12% in simulated time, and the DAC's
+28 fewer devices take about as much off the cost of each time point, so a trim run costs about
+what it did (ngspice's own account at tt: 27,997 accepted points and 127,056 iterations on 1,774
+equations, against 24,953, 112,576 and 1,915 before).

@@ -92,7 +92,7 @@ DACs. The limiters and both amplifiers start within 300 ns of the supply reachin
 may be released after that with the LO running and the RF port terminated or quiet. Two flops
 synchronise the release, so the first decision comes at the third rising edge of the trim clock
 after it. At each rising edge the comparators strobe, and each comparator raises rdy once its latch
-holds the decision, 2.6 to 4.4 ns later. At that edge the channel's code register drops the trial
+holds the decision, 2 to 5 ns later. At that edge the channel's code register drops the trial
 bit if the comparator reports a positive output and sets the next trial bit, so the DAC stays still
 while the comparator regenerates and each trial settles for at least 65 ns before the next strobe.
 After six decisions the searched output lies in [-10, 0) mV. done rises and search falls at the
@@ -115,10 +115,19 @@ strobed only while searching.
 .. figure:: img/trim_tt_sample.png
 
    The search on both channels at tt in mismatch sample 6, transistors: each channel's output
-   just before the falling edge of every decision, and the codes. The I output starts at
-   +10.8 mV and Q at +83.2 mV, and after trim they sit at +6.67 and -2.08 mV, inside the 20 mV
-   row. From the trim run tt_sample_6 of the clean-clone ``.ci/run`` of commit 9c4a160, drawn by
+   just before every strobe, and the codes. The I output starts at +13.4 mV and Q at +84.7 mV,
+   and after trim they sit at +5.06 and +7.75 mV, inside the 20 mV row. The Q comparator's own
+   offset in this sample read +2.5 mV as negative at the third decision. From the trim run
+   tt_sample_6 of the clean-clone ``.ci/run`` of commit 3e8646a, drawn by
    ``python3 -m measure.plots trim``.
+
+.. figure:: img/trim_strobe.png
+
+   The second strobe of the same search without mismatch (tt). The comparator decides about
+   1.6 ns after its clock rises, rdy follows 0.5 ns later, and only then does code_i move from
+   16 to 24, so the DAC stands still while the comparator regenerates. The small bump on the
+   output at the strobe is the comparator's kickback. From the trim run tt of the clean-clone
+   ``.ci/run`` of commit 3e8646a, drawn by ``python3 -m measure.plots strobe``.
 
 Trim logic interface
 --------------------
@@ -181,9 +190,9 @@ below. An integrator whose wiring exceeds them must time the logic again.
    * - clk to the comparators' clock input, through cmp_clk and its wire
      - at most 1 ns
    * - Strobe to rdy (latest over the corners, 2 mV of overdrive)
-     - 4.32 ns (ss, 125 C, 1.62 V)
+     - 4.33 ns (ss, 125 C, 1.62 V)
    * - Decision settled ahead of rdy (least over the corners)
-     - 0.37 ns (ff, -40 C, 1.98 V)
+     - 0.33 ns (ff, -40 C, 1.98 V)
    * - Trim clock uncertainty
      - 0.2 ns setup, 0.05 ns hold
 
@@ -194,12 +203,10 @@ the comparator and the cells slow down together.
 Performance
 -----------
 
-Every row comes from the clean-clone ``.ci/run`` of commit 9c4a160 of 2026-12-21, whose
-``make check`` runs ``signoff run signoff/downconverter.toml`` over the three corners (tt; ss at
-1.62 V and -40 C with high passives; ff at 1.98 V and 125 C with low passives) with 8 fixed-seed
-mismatch samples at each where the row asks for them, and ends SIGNOFF PASS. Its transistor
-figures equal those of the earlier run on commit c25ab6c, because the circuits have not changed
-since.
+Every row comes from the clean-clone ``.ci/run`` of commit 3e8646a of 2026-12-21, pinned to two
+cores, whose ``make check`` runs ``signoff run signoff/downconverter.toml`` over the three corners
+(tt; ss at 1.62 V and -40 C with high passives; ff at 1.98 V and 125 C with low passives) with 8
+fixed-seed mismatch samples at each where the row asks for them, and ends SIGNOFF PASS.
 
 .. list-table::
    :header-rows: 1
@@ -210,11 +217,17 @@ since.
      - Where
      - Typical (tt)
      - Source
-   * - Image rejection of the chain
+   * - Image rejection of the chain, nominal
      - at least 30 dB
-     - 51.3 dB
-     - ff_hot
-     - 53.6 dB
+     - 55.8 dB
+     - tt
+     - 55.8 dB
+     - transistors, chain bench
+   * - Image rejection of the chain with mismatch (printed)
+     - none
+     - 35.4 dB
+     - ss_cold, sample 1
+     - 
      - transistors, chain bench
    * - Image rejection from the model
      - at least 30 dB
@@ -224,25 +237,25 @@ since.
      - model
    * - I/Q phase error
      - at most 2.5 deg
-     - 1.91 deg
+     - 1.75 deg
      - ss_cold, sample 1
-     - 0.24 deg
+     - 0.18 deg
      - transistors, chain bench
    * - I/Q gain mismatch
      - at most 0.3 dB
-     - 0.17 dB
-     - ff_hot, sample 1
-     - 0.005 dB
+     - 0.18 dB
+     - ss_cold, sample 4
+     - 0.008 dB
      - transistors, chain bench
    * - Conversion gain, RF open circuit to differential baseband
      - at least 18 dB
-     - 19.76 dB
+     - 19.74 dB
      - ff_hot
      - 20.94 dB
      - transistors, chain bench
    * - Model against transistors, conversion gain
      - at most 0.5 dB
-     - 0.084 dB
+     - 0.079 dB
      - ss_cold
      - 0.045 dB
      - model and chain bench
@@ -254,51 +267,51 @@ since.
      - transistors, lo bench in the model run
    * - Offset after trim
      - at most 20 mV
-     - 7.35 mV
-     - ff_hot, sample 1
-     - 5.03 mV
+     - 7.75 mV
+     - tt, sample 6
+     - 5.04 mV
      - transistors, trim bench
    * - Offset before trim (printed)
      - none
-     - 83.2 mV
+     - 84.7 mV
      - tt, sample 6
      - 0.02 mV
      - transistors, trim bench
    * - Supply current
      - at most 14 mA
-     - 7.59 mA
+     - 7.60 mA
      - tt
-     - 7.59 mA
+     - 7.60 mA
      - transistors, chain bench
-   * - Start-up from the supply ramp
+   * - Start-up from the supply ramp, reference ramping with vdd
      - at most 300 ns
-     - 233.5 ns
+     - 235.2 ns
      - ss_cold
-     - 173.0 ns
+     - 174.7 ns
      - transistors, startup bench
-   * - Trim time after reset release
+   * - Trim time after reset release, at the worst release phase
      - at most 640 ns
-     - 531.3 ns
+     - 604.2 ns
      - every corner
-     - 531.3 ns
+     - 604.2 ns
      - transistors, trim bench
-   * - Differential phase margin of each amplifier
+   * - Differential phase margin of each amplifier, comparators as load
      - at least 55 deg
-     - 59.0 deg
+     - 57.7 deg
      - ff_hot
-     - 64.4 deg
+     - 63.4 deg
      - schematic, loop bench
-   * - Common-mode phase margin of each amplifier
+   * - Common-mode phase margin of each amplifier, comparators as load
      - at least 55 deg
-     - 62.4 deg
+     - 61.9 deg
      - ff_hot
-     - 66.0 deg
+     - 65.5 deg
      - schematic, loop bench
    * - Amplifier closed-loop bandwidth
      - at least 7 MHz
-     - 17.5 MHz
+     - 17.6 MHz
      - ss_cold
-     - 21.2 MHz
+     - 21.3 MHz
      - schematic, loop bench
    * - Double-sideband noise figure (estimate, stretch)
      - at most 12 dB
@@ -308,16 +321,16 @@ since.
      - schematic, .noise with the switches frozen
    * - Trim logic, failed checks and unknown outputs
      - none
-     - 0 and 0 of 30267 checks
+     - 0 and 0 of 80240 checks
      - RTL
      - 
      - model, Icarus
    * - Trim logic, setup and hold slack with a 5% derate
      - at least 0 ns
-     - 0.090 and 0.174 ns
-     - slow and fast
+     - 0.027 and 0.159 ns
+     - slow-hot and fast-cold
      - 
-     - routed, OpenSTA
+     - routed, OpenSTA at four corners
    * - Trim logic, routing violations
      - none
      - 0
@@ -328,13 +341,15 @@ since.
 The noise figure is an estimate, and it misses its stretch goal. ngspice has no periodic noise
 analysis and its devices are silent in transient, so it comes from .noise with the switches frozen
 in each LO state, averaged (doc/failures/noise_figure.rst). The image rejection of 40 dB is a
-stretch goal too, which the model meets at every corner.
+stretch goal too. The model, which carries no mismatch, meets it at every corner (51.4 dB at
+worst), and so does the chain without mismatch (55.8 dB). With mismatch the chain meets it in 21
+of its 24 samples; the worst are 35.4, 37.8 and 39.5 dB at ss_cold samples 1, 3 and 4.
 
 .. figure:: img/chain_tt.png
 
    Baseband outputs of the chain bench at tt over the recorded period, with a 5 mV peak RF tone at
    fLO + fLO/256. Transistors with the extracted lo_core, from the tt chain run of the
-   clean-clone ``.ci/run`` of commit 9c4a160. Drawn by ``python3 -m measure.plots chain`` from
+   clean-clone ``.ci/run`` of commit 3e8646a. Drawn by ``python3 -m measure.plots chain`` from
    that run folder.
 
 Budget
@@ -347,14 +362,14 @@ the two amplifiers' phases at the tone, and the model keeps them apart. At tt th
 by 0.30 degree less than 90 (weighted by the switches' conductance, 0.337 degree between their
 edges), and the amplifiers turn Q 0.01 degree further the same way, so the model's total is
 -0.31 degree and its image rejection 51.4 dB. The gain mismatch is 0.004 dB. The largest phase errors in the chain come from mismatch,
-which the model does not carry (ss_cold sample 1, 1.91 degrees and 34.9 dB).
+which the model does not carry (ss_cold sample 1, 1.75 degrees and 35.4 dB).
 
 .. figure:: img/budget.png
 
    Image rejection against total phase error for gain mismatches of 0 to 0.3 dB. Points: the chain
    bench at the three corners and their mismatch samples (transistors), the model at the three
    corners (crosses) and each corner's gate phase error on the axis, all from the clean-clone
-   ``.ci/run`` of commit 9c4a160. Drawn by ``python3 -m measure.budget``.
+   ``.ci/run`` of commit 3e8646a. Drawn by ``python3 -m measure.budget``.
 
 Layout
 ------

@@ -257,8 +257,8 @@ Where the covering run is not built yet, the row says so and the part stands in
      - The chain settles 60 ns before its record, the DAC loses its 28 switch-driver devices, and
        the planted circuit faults move to short benches (the loop's AC part, the model without its
        chain run). Measured CI within 190 CPU-minutes and 105 minutes on two cores.
-     - The ledger and the two-core run in the README, and the solver comparisons in
-       doc/accuracy.rst.
+     - The two-core clean-clone run of commit 3e8646a (163.2 CPU-minutes, 83.3 minutes), the
+       ledger in the README, and the comparisons in doc/accuracy.rst.
    * - 26
      - The trim logic set the next trial bit at the strobe itself, while the comparator still
        showed the previous decision, so the DAC could step by 160 mV during regeneration. done
@@ -365,8 +365,9 @@ Where the covering run is not built yet, the row says so and the part stands in
      - Moving the codes to the falling edge would leave 35 ns of settling where the trial
        settling row assumes 65 ns, so a 2.14 mV residual would become about 16 mV.
      - serious
-     - Decisions are applied at the comparator's rdy, 2.5 to 5.0 ns after the strobe, so every
-       trial keeps at least 65 ns.
+     - Decisions are applied at the comparator's rdy, 2.1 to 5.1 ns after the strobe in the CI's
+       trim runs, and STA holds the codes to 65 ns before the next strobe at 2 mV of overdrive
+       (doc/failures/trim_decision_timing.rst).
      - ``trial_settling`` and ``offset_trimmed``, and the rdy times in the trim bench's log.
    * - 41
      - The named levers saved about 50 CPU-minutes against 20 to 40 added by the same work

@@ -297,7 +297,7 @@ flop's setup, which sets the least lead. The comparator's delay stage (``circuit
 was sized between the two. The flow drives the ports without buffers (``DONT_BUFFER_PORTS``) and
 leaves the set flops unused.
 
-A run of ``flow/sar_flow.sh`` on this logic (``SIGNOFF_DIR=build/scratch/flow3``, outside CI)
+The ``sar_flow`` bench in the clean-clone ``.ci/run`` of commit 3e8646a, pinned to two cores,
 gave:
 
 .. list-table::

@@ -157,11 +157,10 @@ is pushed, not whether the logic moves the DAC while the comparator decides.
 Results
 -------
 
-The model bench at each corner in the clean-clone ``.ci/run`` of commit 9c4a160 (extracted,
-reduced lo_core; the other blocks schematic), with the earlier trim logic and a model without
-aperture or rdy. Model figures are the model's, and chain figures are those of the chain run
-inside the same model run. One ``signoff sim signoff/downconverter.toml model --corner X`` at each
-corner on commit f6ee1dd gave the same numbers.
+The model bench at each corner in the clean-clone ``.ci/run`` of commit 3e8646a, pinned to two
+cores (extracted, reduced lo_core; the other blocks schematic), with the rdy-clocked trim logic and
+the comparator aperture. Model figures are the model's, and chain figures are those of the chain
+run inside the same model run, which equal the chain bench's own.
 
 .. list-table::
    :header-rows: 1
@@ -177,10 +176,10 @@ corner on commit f6ee1dd gave the same numbers.
    * - Conversion gain, chain (worse channel)
      - 20.94 dB
      - 20.03 dB
-     - 19.76 dB
+     - 19.74 dB
    * - Model against chain (gain_error_db, at most 0.5)
      - 0.045 dB
-     - 0.084 dB
+     - 0.079 dB
      - 0.021 dB
    * - Gate I/Q error, lo bench (gate_phase_error_deg)
      - 0.337 deg
@@ -195,26 +194,26 @@ corner on commit f6ee1dd gave the same numbers.
      - 0.141 deg
      - -0.164 deg
    * - Total phase error, chain (signed)
-     - -0.237 deg
-     - 0.143 deg
-     - -0.306 deg
+     - -0.180 deg
+     - 0.099 deg
+     - -0.051 deg
    * - Image rejection, model (at least 30)
      - 51.4 dB
      - 57.7 dB
      - 56.9 dB
    * - Image rejection, chain
-     - 53.6 dB
-     - 55.7 dB
-     - 51.3 dB
-   * - Trimmed offset, model (codes I and Q)
-     - -5.06 mV (31, 31)
+     - 55.8 dB
+     - 60.4 dB
+     - 56.6 dB
+   * - Trimmed offset, model, worse channel (codes I and Q)
+     - -5.06 mV (32, 31)
      - -5.34 mV (31, 31)
-     - 4.95 mV (32, 32)
+     - 4.99 mV (32, 32)
 
 The nominal circuit has almost no offset, so the trim lands on one edge of its half step. The
-model's phase error follows the chain's to within 0.14 degrees, and the two channels match to
-0.01 dB and 0.01 degrees in the amplifiers. The model misses 0.14 degrees of the chain's phase error at
-ff_hot. It is built from the gate waveforms and schematic switches, so a coupling in the drawn
+model's phase error follows the chain's to within 0.13 degrees, and the two channels match to
+0.01 dB and 0.01 degrees in the amplifiers. The model misses 0.13 degrees of the chain's phase error at
+tt and 0.11 at ff_hot, about the chain's own solver floor (doc/accuracy.rst). It is built from the gate waveforms and schematic switches, so a coupling in the drawn
 lo_core beyond the gates would escape it, but the difference was not traced further.
 
 With the present trim logic, the aperture and rdy, and the reworked threshold deck, the model and

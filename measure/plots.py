@@ -22,6 +22,7 @@ TRIAL = re.compile(rf"^trial (\d+): t ({NUMBER}) ns, code_i ({NUMBER}), code_q (
                    rf"out_i ({NUMBER}) mV, out_q ({NUMBER}) mV(?:, rdy_i {NUMBER} ns, rdy_q {NUMBER} ns)?$")
 MEASURED = re.compile(rf"^\s*(pre_i|pre_q|post_i|post_q)\s*=\s*({NUMBER})(?:\s|$)")
 LIMIT_MV = 20
+BASEBAND_PERIOD = 256 / 900e6
 HALF_STEP_MV = 5
 
 
@@ -30,7 +31,8 @@ def chain_record(folder, output):
     folder = Path(folder)
     table = read_table(folder / "chain.dat", ["time", "vbi", "vbq"])
     figures = measure(folder)
-    keep = table["time"] >= 150e-9
+    # the last whole baseband period, which the fit reads
+    keep = table["time"] >= table["time"][-1] - BASEBAND_PERIOD * (1 + 1e-6)
 
     figure, axis = plt.subplots(figsize=(6.4, 3.2), dpi=100)
     axis.plot(table["time"][keep] * 1e9, table["vbi"][keep] * 1e3, label="I  (bbi_p - bbi_n)")

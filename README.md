@@ -21,67 +21,69 @@ channels is removed before reception starts.
 
 lo_core (the polyphase network, the limiters and the mixer switches) is simulated from its
 extracted layout, with parallel fingers merged (doc/layout.rst, doc/accuracy.rst). tia, trim_dac,
-comparator and bias are schematics (kit transistors with estimated wire loads), and the loop, dac
-and noise benches and the model's frozen-switch runs use the schematic mixer. The figures come
-from the clean-clone `.ci/run` of commit 9c4a160 of 2026-12-21, whose `make check` ran `signoff
-run` on both configurations: the three corners of the locked limits (tt; ss at 1.62 V and -40 C
-with high passives; ff at 1.98 V and 125 C with low passives), with 8 fixed-seed mismatch samples
-at each corner where the row asks for them. `signoff/downconverter.toml` ended SIGNOFF PASS with
-its 26 rows and 3 planted faults, and `signoff/lo_core.toml` SIGNOFF PASS. The transistor figures
-equal those of the earlier run on commit c25ab6c, because the circuits have not changed since.
+comparator and bias are schematics (kit transistors with estimated wire loads), and the loop,
+settle, dac and noise benches and the model's frozen-switch runs use the schematic mixer. The
+figures come from the clean-clone `.ci/run` of commit 3e8646a of 2026-12-21, pinned to two cores,
+whose `make check` ran `signoff run` on both configurations: the three corners of the locked
+limits (tt; ss at 1.62 V and -40 C with high passives; ff at 1.98 V and 125 C with low passives),
+with 8 fixed-seed mismatch samples at each corner where the row asks for them.
+`signoff/downconverter.toml` ended SIGNOFF PASS with its 27 rows and 3 planted faults, and
+`signoff/lo_core.toml` SIGNOFF PASS.
 
 | Row | Limit | Worst | Where | Typical (tt) |
 |---|---|---|---|---|
-| Image rejection of the chain, every corner | at least 30 dB | 51.3 dB | ff_hot | 53.6 dB |
+| Image rejection of the chain, every corner | at least 30 dB | 55.8 dB | tt | 55.8 dB |
+| Image rejection of the chain with mismatch (printed, no row) | none | 35.4 dB | ss_cold, sample 1 | |
 | Image rejection from the model, every corner | at least 30 dB | 51.4 dB | tt | 51.4 dB |
-| Model against the chain's conversion gain, every corner | at most 0.5 dB | 0.084 dB | ss_cold | 0.045 dB |
+| Image rejection from the model without its chain run (own row) | at least 30 dB | 51.4 dB | tt | 51.4 dB |
+| Model against the chain's conversion gain, every corner | at most 0.5 dB | 0.079 dB | ss_cold | 0.045 dB |
 | Gate I/Q phase error, lo bench in the model run (printed) | none | 0.337 deg | tt | 0.337 deg |
-| I/Q phase error, every corner and sample | at most 2.5 deg | 1.91 deg | ss_cold, sample 1 | 0.24 deg |
-| I/Q gain mismatch, every corner and sample | at most 0.3 dB | 0.17 dB | ff_hot, sample 1 | 0.005 dB |
-| Conversion gain, every corner | at least 18 dB | 19.76 dB | ff_hot | 20.94 dB |
-| Supply current, tt | at most 14 mA | 7.59 mA | tt | 7.59 mA |
-| Offset after trim, every corner and sample | at most 20 mV | 7.35 mV | ff_hot, sample 1 | 5.03 mV |
-| Offset before trim (printed) | none | 83.2 mV | tt, sample 6 | 0.02 mV |
-| Start-up from the supply ramp (startup bench) | at most 300 ns | 233.5 ns | ss_cold | 173.0 ns |
-| Trim time after reset release | at most 640 ns | 531.3 ns | every corner | 531.3 ns |
-| Differential phase margin, LO running or stopped (schematic mixer) | at least 55 deg | 59.0 deg | ff_hot | 64.4 deg |
-| Common-mode phase margin, LO running or stopped (schematic mixer) | at least 55 deg | 62.4 deg | ff_hot | 66.0 deg |
-| TIA closed-loop bandwidth (schematic mixer) | at least 7 MHz | 17.5 MHz | ss_cold | 21.2 MHz |
-| DAC trial residual 65 ns after a 160 mV step (own row, schematic mixer) | at most 3 mV | 2.14 mV | tt | 2.14 mV |
+| I/Q phase error, every corner and sample | at most 2.5 deg | 1.75 deg | ss_cold, sample 1 | 0.18 deg |
+| I/Q gain mismatch, every corner and sample | at most 0.3 dB | 0.18 dB | ss_cold, sample 4 | 0.008 dB |
+| Conversion gain, every corner | at least 18 dB | 19.74 dB | ff_hot | 20.94 dB |
+| Supply current, tt | at most 14 mA | 7.60 mA | tt | 7.60 mA |
+| Offset after trim, every corner and sample | at most 20 mV | 7.75 mV | tt, sample 6 | 5.04 mV |
+| Offset before trim (printed) | none | 84.7 mV | tt, sample 6 | 0.02 mV |
+| Start-up from the supply ramp, reference ramping with vdd (startup bench) | at most 300 ns | 235.2 ns | ss_cold | 174.7 ns |
+| Trim time after reset release, released just after a rising edge | at most 640 ns | 604.2 ns | every corner | 604.2 ns |
+| Differential phase margin, LO running or stopped, comparators as load (schematic mixer) | at least 55 deg | 57.7 deg | ff_hot | 63.4 deg |
+| Common-mode phase margin, LO running or stopped, comparators as load (schematic mixer) | at least 55 deg | 61.9 deg | ff_hot | 65.5 deg |
+| TIA closed-loop bandwidth (schematic mixer) | at least 7 MHz | 17.6 MHz | ss_cold | 21.3 MHz |
+| DAC trial residual 65 ns after a 160 mV step (own row, settle bench, schematic mixer) | at most 3 mV | 2.13 mV | tt | 2.13 mV |
 | Half-step when search rises (own row, schematic mixer) | -6 to -4 mV | -4.87 mV | ss_cold | -4.98 mV |
 | Average DAC step (own row, schematic mixer) | 9 to 11 mV | 9.89 mV | ff_hot | 9.98 mV |
 | Trim-clock edges from release to done (own row) | exactly 8 | 8 | every corner | 8 |
 | Worst duty-cycle error of the gate phases (own row) | at most 3% | 1.46% | ss_cold | 0.66% |
-| Failed checks of the trim logic's bench around the model | none | 0 of 30267 checks | RTL | |
+| Failed checks of the trim logic's bench around the model | none | 0 of 80240 checks | RTL | |
 | Unknown outputs of the trim logic after reset (Icarus) | none | 0 | RTL | |
-| Setup and hold slack of the routed trim logic, 5% derate | at least 0 ns | 0.090 and 0.174 ns | slow and fast | |
+| Setup and hold slack of the routed trim logic, 5% derate, four corners | at least 0 ns | 0.027 and 0.159 ns | slow-hot and fast-cold | |
 | Routing violations of the trim logic | none | 0 | routed | |
 
+Each trim decision now reaches the DAC when its comparator raises rdy, 2.1 to 5.1 ns after the
+strobe in the trim runs (the latest at an LSB decision of 1 mV, which no trial follows), so the
+codes stand still while the comparator regenerates
+(doc/img/trim_strobe.png, doc/logic.rst). done and search move at the falling edge after the last
+decision. The trim bench checks at every strobe that neither code moved before its rdy. In the
+earlier run of commit 9c4a160, the Q search at ff_hot sample 1 dropped bit 1 at about -2 mV and
+ended at 7.35 mV; with the new logic the same sample keeps code 34 and ends at 2.28 mV. The worst
+trimmed offset, 7.75 mV at tt sample 6, comes from the Q comparator's own offset in that sample,
+which read +2.5 mV as negative at the bit 3 decision.
+
 The model (doc/model.rst) takes its parameters at each corner from the lo bench's gate waveforms,
-frozen-switch runs of both channels with the bias block, the comparators' thresholds and one chain
-run, and runs trim_sar inside it in Icarus. Its conversion gain follows the chain's to within
-0.09 dB and its phase error to within 0.14 degree. The planted bias-mirror slip takes its image
-rejection to between -0.87 and 0.13 dB at the three corners. The trim logic's own bench, reset test and flow are in doc/logic.rst, and
-the datasheet for an integrator is doc/datasheet.rst.
+frozen-switch runs of both channels with the bias block, the comparators' thresholds, delays and
+regeneration and one chain run, and runs trim_sar inside it in Icarus, with a decision aperture
+in each comparator. Its conversion gain follows the chain's to within 0.08 dB. The planted
+bias-mirror slip is now caught by the model without its chain run (bench `model_ir`), whose image
+rejection it takes to between -0.87 and 0.13 dB at the three corners. The trim logic's own bench,
+reset test, metastability estimate and flow are in doc/logic.rst, and the datasheet for an
+integrator is doc/datasheet.rst.
 
-The four rows that the drawing moves, against the last run with a schematic lo_core (the
-clean-clone `.ci/run` of commit 3862bf1, whose lo_core still carried estimated wire loads):
-
-| Row | Limit | Schematic lo_core, worst | Extracted lo_core, worst |
-|---|---|---|---|
-| I/Q phase error, every corner and sample | at most 2.5 deg | 0.83 deg (ss_cold, sample 5) | 1.91 deg (ss_cold, sample 1) |
-| I/Q gain mismatch, every corner and sample | at most 0.3 dB | 0.16 dB (ss_cold, sample 2) | 0.17 dB (ff_hot, sample 1) |
-| Conversion gain, every corner | at least 18 dB | 19.62 dB (ff_hot) | 19.76 dB (ff_hot) |
-| Image rejection, every corner | at least 30 dB | 55.3 dB (ff_hot) | 51.3 dB (ff_hot) |
-
-The drawing turns the gate phases by 0.34 deg at tt (lo bench, doc/layout.rst), which takes about
-5 dB off the nominal image rejection. The mismatch samples are drawn device by device in netlist
-order, so a sample of the extracted netlist is not the same draw as the schematic's sample of the
-same number. Because one sample reached 1.91 deg, ss_cold was run again
-with 40 samples outside CI (doc/montecarlo.rst): every sample meets both rows, but the phase error
-spreads with a sigma of 0.75 deg (extracted lo_core) and 0.94 deg (schematic lo_core), so its
-mean plus three sigma sits on the 2.5 deg limit at that corner. The spread belongs to the circuit
-at ss_cold, not to the drawing.
+The nominal phase error of the chain moves by several hundredths of a degree with any change to
+the netlist or the solver's settings (doc/accuracy.rst), and near 0.2 degree that moves the
+nominal image rejection by a few dB: it reads 55.8 dB at tt here, against 53.6 dB in the run of
+commit 9c4a160. Mismatch sets the worst case. At ss_cold the phase error spreads with a sigma of
+0.75 deg over 40 samples outside CI (doc/montecarlo.rst), so its mean plus three sigma sits on the
+2.5 deg limit at that corner.
 
 The noise figure is a stretch row and is missed: 25.9 to 29.4 dB over the corners (29.1 dB at tt),
 estimated from .noise with the switches frozen, against 12 dB (see doc/failures/noise_figure.rst).
@@ -93,11 +95,12 @@ Its figures are lo_core.area_um2 = 16720 and lo_core.wiring_fF = 854.
 
 ![lo_core layout](doc/img/lo_core.png)
 
-Two sweeps run outside CI, both made before lo_core was drawn, on the schematic. `make crossings`
+Two sweeps run outside CI, both made before lo_core was drawn, on the schematic, and not run
+again since. `make crossings`
 runs the short benches and one chain run at each of the 16 crossings of process, temperature,
 supply and passives (doc/crossings.rst). Every row holds there except two, which stand in
 `signoff/pending` under `crossed_corners`: the conversion gain falls to 16.9 dB at ss, 125 C,
-1.62 V with low passives, and the loop bench's trial residual reaches 19.8 mV in one frozen LO state
+1.62 V with low passives, and the trial residual (then in the loop bench) reaches 19.8 mV in one frozen LO state
 at ff, -40 C, 1.98 V with high passives, although the trim bench with the LO running trims the
 offset to 5.3 mV there. `make montecarlo` runs 50 mismatch samples of the chain and the trim at tt
 (doc/montecarlo.rst), and every sample meets every row: phase error 0.73 deg worst, gain mismatch
@@ -108,38 +111,48 @@ offset to 5.3 mV there. `make montecarlo` runs 50 mismatch samples of the chain 
 ## CI cost
 
 CI runs on the submitting machine, which may have only 2 cores, with a 120-minute limit, so its
-cost is counted in CPU-minutes. The table gives the CPU time (user + sys) of one run of each bench
-at tt with `signoff sim signoff/downconverter.toml BENCH --corner tt --samples 0 -j 1`, times the
-runs that `make check` makes of it. The first seven benches were run together on the 8-core
-machine on 2026-12-21 (commit c25ab6c with the extracted, reduced lo_core); model and sar_flow
-were run together, and sar_rtl alone, on the code of commit f6ee1dd. lo_core's own configuration
-was timed as one `signoff run signoff/lo_core.toml -j 1`, and the layout as one `make layout`.
+cost is counted in CPU-minutes. The clean-clone `.ci/run` of commit 3e8646a, pinned to two cores
+(`taskset -c 0,1 bash .ci/run` with an empty HOME and ../shared beside it), took 163.2
+CPU-minutes (user + sys of the whole run) and 83.3 minutes (4998 s) of wall time, against a budget of
+190 CPU-minutes and 105 minutes. The earlier clean-clone run of commit 8a4827c took 245
+CPU-minutes on 8 cores, and pinned to two cores it had not finished after 125 minutes.
 
-| Bench or step | CPU-minutes a run | Runs in `make check` | CPU-minutes |
-|---|---|---|---|
-| chain | 2.42 | 27 (3 corners, and 8 samples at each) | 65.3 |
-| trim | 4.46 | 27 (3 corners, and 8 samples at each) | 120.5 |
-| startup | 3.23 | 3 | 9.7 |
-| loop | 1.87 | 6 (3 corners, and 3 more for the planted amplifier fault) | 11.2 |
-| model (lo, frozen switches, comparators, chain, Icarus) | 2.91 | 6 (3 corners, and 3 more for the planted bias fault) | 17.5 |
-| sar_flow (OpenROAD flow and OpenSTA) | 3.08 | 1 | 3.1 |
-| sar_rtl | 0.07 | 2 (once, and once for the planted logic fault) | 0.1 |
-| noise | 0.14 | 3 | 0.4 |
-| lo | 0.20 | 3 | 0.6 |
-| dac | 0.12 | 3 | 0.4 |
-| `signoff/lo_core.toml` (DRC, LVS, extraction, 3 lo runs, planted fault) | 1.01 | 1 | 1.0 |
-| `make layout` (drawing, extraction, reduction) | 0.19 | 1 | 0.2 |
-| Total | | | 230.0 |
+The ledger gives the CPU time (user + sys) of one run of each bench at tt with
+`signoff sim signoff/downconverter.toml BENCH --corner tt --samples 0 -j 1`, times the runs that
+`make check` makes of it, faults included. Each was run one at a time on a core of its own
+(`taskset -c 7`) on 2026-12-21, on commit 3e8646a, while the two-core CI run used two other
+cores. lo_core's configuration was timed as one `signoff run signoff/lo_core.toml`, sar_flow as
+one `bash flow/sar_flow.sh`, and the layout as one `make layout`. CPU times on this machine move
+by up to a third with the load on the other cores (one trim run at tt took 2.5 CPU-minutes with
+three other runs beside it and 3.8 here), so the ledger is a guide and the CI run is the measure. Its total of 179.3 CPU-minutes reads
+above the 163.2 that the two-core run measured.
 
-The comparator bench is not run by `make check`, because no row uses it. The estimate is within the
-260 CPU-minute budget for the model and the flow. Most of a model run is its chain run, which
-the model bench makes exactly as the chain bench does, so the comparison needs no check of a
-looser solver. Simulating Magic's extraction as it stands, with every finger and dummy, would
-about double the chain, trim and start-up runs, which is why the benches simulate the reduced
-netlist (doc/layout.rst, doc/accuracy.rst). The clean-clone `.ci/run` of commit 9c4a160 took
-214.7 CPU-minutes (user + sys of the whole run) and 1962 s of wall time on 8 cores. A 2-core
-machine would need about 110 to 115 minutes, at the edge of CI's 120-minute limit. The chain and trim settings and
-their accuracy are in doc/accuracy.rst.
+| Bench or step | CPU-minutes a run | Runs in `make check` | CPU-minutes | Change |
+|---|---|---|---|---|
+| chain | 1.41 | 27 (3 corners, and 8 samples at each) | 38.1 | settles 60 ns before its record instead of 150 ns: 20% fewer iterations |
+| trim | 3.84 | 27 (3 corners, and 8 samples at each) | 103.8 | release at the worst phase (606 LO periods instead of 542), 28 fewer DAC devices, 8 more in each comparator (rdy), drive cells as resistors: about the same cost as before |
+| startup | 2.30 | 3 | 6.9 | reference ramping with vdd |
+| loop (AC only) | 1.34 | 6 (3 corners, and 3 more for the planted amplifier fault) | 8.0 | comparators as load; the settling transient moved to settle |
+| settle | 0.23 | 3 | 0.7 | new, the transient that loop ran before |
+| model (lo, frozen switches, comparators, regeneration, chain, Icarus) | 2.37 | 3 | 7.1 | no longer rerun by the planted bias fault |
+| model_ir (the model without its chain run) | 1.33 | 6 (3 corners, and 3 more for the planted bias fault) | 8.0 | new, the short bench that the bias fault reruns |
+| sar_flow (OpenROAD flow and OpenSTA at four corners) | 4.01 | 1 | 4.0 | two more STA corners |
+| sar_rtl | 0.15 | 2 (once, and once for the planted logic fault) | 0.3 | aperture and timing checks, 80240 checks |
+| noise | 0.10 | 3 | 0.3 | |
+| lo | 0.22 | 3 | 0.7 | |
+| dac | 0.09 | 3 | 0.3 | |
+| `signoff/lo_core.toml` (DRC, LVS, extraction, 3 lo runs, planted fault) | 1.01 | 1 | 1.0 | |
+| `make layout` (drawing, extraction, reduction) | 0.16 | 1 | 0.2 | |
+| Total | | | 179.3 | |
+
+The comparator and regeneration benches are not run by `make check`, because no row uses them.
+Faults rerun only short benches now: the amplifier fault the AC loop bench, the bias fault the
+model without its chain run, and the logic fault the RTL bench. The trim runs are more than half
+of the cost, and their cost is set by the devices evaluated at each LO edge (doc/accuracy.rst);
+the next changes to the amplifier and the LO path add devices to every one of them. Simulating
+Magic's extraction as it stands, with every finger and dummy, would about double the chain, trim
+and start-up runs, which is why the benches simulate the reduced netlist (doc/layout.rst,
+doc/accuracy.rst). The chain and trim settings and their accuracy are in doc/accuracy.rst.
 
 ## Use
 
@@ -147,7 +160,7 @@ their accuracy are in doc/accuracy.rst.
 |---|---|
 | `make demo` | One run of the whole chain at the typical corner, printing its figures (about 2 minutes) |
 | `make sar` | The trim logic's self-checking bench around the model and its reset test, in Icarus (a few seconds) |
-| `make flow` | The trim logic through the OpenROAD flow on sky130hd and OpenSTA at the slow and fast corners (about 4 minutes) |
+| `make flow` | The trim logic through the OpenROAD flow on sky130hd and OpenSTA at the slow, fast, slow-hot and fast-cold corners (about 3 minutes) |
 | `make layout` | Draws lo_core with Magic (`build/gds/lo_core.gds`), extracts it with `signoff extract` and merges its parallel fingers for simulation (`build/extracted/lo_core.reduced.spice`) |
 | `make picture` | Redraws `doc/img/lo_core.png` from the built GDS with KLayout (needs `$PYTHON_EXE` with the klayout module) |
 | `make check` | Builds everything from source, runs the Python tests, runs `signoff run` on each configuration in `signoff/`, and prints `signoff/pending` |

@@ -579,3 +579,46 @@ settles in 60 ns, above). The run grows by 12% in simulated time, and the DAC's
 28 fewer devices take about as much off the cost of each time point, so a trim run costs about
 what it did (ngspice's own account at tt: 27,997 accepted points and 127,056 iterations on 1,774
 equations, against 24,953, 112,576 and 1,915 before).
+
+Loop, settle and start-up
+-------------------------
+
+The loop bench lost its settling transient to the settle bench, and both gained the comparators as
+load, so that the planted amplifier fault reruns only the AC analyses. Each bench was run once at
+each corner with ``signoff sim signoff/downconverter.toml BENCH --corner X --samples 0 -j 1``, one
+run at a time, before and after the change (schematic):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - Trial residual, loop bench before / settle bench after (mV)
+     - 2.134 / 2.134
+     - 1.734 / 1.731
+     - 0.296 / 0.340
+   * - CPU of loop before, with the transient (s)
+     - 65.1
+     - 90.5
+     - 39.3
+   * - CPU of loop after, AC only (s)
+     - 80.2
+     - 119.7
+     - 46.9
+   * - CPU of settle (s)
+     - 14.2
+     - 14.7
+     - 10.4
+
+The residual moves by at most 0.044 mV, from the comparators' kick now landing on the settling
+trial. The split saves less than it was meant to, because the comparators make the AC part dearer:
+each of its 89 operating points fails direct Newton and falls back to gmin stepping (about 850
+iterations each at tt and 2,200 at ss_cold), which is where the loop bench's time goes. Per CI,
+loop six times and settle three times come to 8.9 CPU-minutes, against 6.5 for the loop bench six
+times before.
+
+The start-up bench's reference now ramps with vdd through kit PMOS mirror devices. Start-up moved
+from 172.97, 233.53 and 138.53 ns to 174.64, 235.17 and 144.72 ns at tt, ss_cold and ff_hot, with
+84,000 iterations and 20,200 to 20,700 accepted points at each corner before and after.

@@ -23,12 +23,12 @@ export HOLD_SLACK_MARGIN   = 0.1
 export SETUP_SLACK_MARGIN  = 0.2
 
 # ports and registers
-# A comparator decision is taken 0.8 ns after it settles, and the codes must
-# follow within 1.7 ns of rdy (flow/trim_sar.sdc), so 2.5 ns is all there is
-# from cmp_i to code_i. Port buffers would spend a fifth of it, and the kit's
-# set flops take 1.4 ns from clock to output at the slow corner, so the ports
-# are left unbuffered and the flops that reset to one are mapped to reset
-# flops between inverters.
+# A comparator decision settles 0.65 to 0.81 ns before its rdy at the slow
+# corners, and the codes must follow within 1.6 to 2.0 ns of rdy
+# (flow/trim_sar.sdc), so about 2.4 ns is all there is from cmp_i to code_i.
+# Port buffers would spend a fifth of it, and the kit's set flops take 1.4 ns
+# from clock to output at the slow corner, so the ports are left unbuffered
+# and the flops that reset to one are mapped to reset flops between inverters.
 export DONT_BUFFER_PORTS = 1
 export DONT_USE_CELLS    = sky130_fd_sc_hd__dfstp_1 sky130_fd_sc_hd__dfstp_2 sky130_fd_sc_hd__dfstp_4 \
                            sky130_fd_sc_hd__dfsbp_1 sky130_fd_sc_hd__dfsbp_2 \

@@ -15,39 +15,8 @@ vsense bg_sense 0 0
 fref 0 iref vsense 1
 xbias iref vcm vdd_bias vdd_bias vdd_bias vdd_bias vdd_bias 0 bias
 
-* Closed-loop output of one amplifier, the same Thevenin model as in
-* model/decks/threshold.sp, where its fit is described (tt, LO frozen in state (ip, qp)).
-.subckt tia_output out_p out_n vcm vd
-vsense_p out_p top_p 0
-vsense_n out_n top_n 0
-bsource_p top_p 0 v = v(vcm) + v(vd) / 2 + v(dm) + v(cm)
-bsource_n top_n 0 v = v(vcm) - v(vd) / 2 - v(dm) + v(cm)
-bdm 0 dm i = (i(vsense_p) - i(vsense_n)) / 2
-bcm 0 cm i = (i(vsense_p) + i(vsense_n)) / 2
-
-* differential half
-rdm0 dm dm1 10.2
-rdm1 dm1 dm2 12.1
-ldm1 dm1 dm2 163n
-rdm2 dm2 dm3 15.1
-ldm2 dm2 dm3 31.2n
-rdm3 dm3 0 10.5k
-ldm3 dm3 0 32.5n
-cdm3 dm3 0 0.539p
-cdm dm 0 4.76p
-
-* common mode
-rcm0 cm cm1 3.18
-rcm1 cm1 cm2 64
-lcm1 cm1 cm2 232n
-rcm2 cm2 cm3 996
-lcm2 cm2 cm3 36n
-rcm3 cm3 0 53.5
-lcm3 cm3 0 37.4n
-ccm3 cm3 0 12.1p
-rcmc cm cmc 9
-ccm cmc 0 1.43p
-.ends tia_output
+* closed-loop output of one amplifier
+.include tia_output.spice
 
 * Differential input at the amplifier's source, stepped at each falling edge, settled
 * long before the next strobe. Decisions: -20 (start), +2, -2, +1, -1, +5, -5, +10,

@@ -88,7 +88,9 @@ Start-up and trim
 -----------------
 
 The trim logic holds reset while the supply comes up, and with it code 32 and search high on both
-DACs. The limiters and both amplifiers start within 300 ns of the supply reaching 90%, and reset
+DACs. The limiters and both amplifiers start within 300 ns of the supply reaching 90% (235.2 ns
+at worst, ss_cold), given a reference current that follows the supply as the start-up bench's does
+(a bandgap 0.3 V below vdd up to 1.2 V, mirrored into iref by a 16/2 um PMOS pair), and reset
 may be released after that with the LO running and the RF port terminated or quiet. Two flops
 synchronise the release, so the first decision comes at the third rising edge of the trim clock
 after it. At each rising edge the comparators strobe, and each comparator raises rdy once its latch
@@ -198,7 +200,10 @@ below. An integrator whose wiring exceeds them must time the logic again.
 
 Each Liberty corner is timed with the comparator's figures at the matching circuit corner (slow
 with ss, -40 C; slow-hot with ss, 125 C; fast with ff, 125 C; fast-cold with ff, -40 C), because
-the comparator and the cells slow down together.
+the comparator and the cells slow down together. The comparator's figures come from the comparator
+bench (schematic, inputs through the amplifier's output impedance), one ``signoff sim
+signoff/downconverter.toml comparator`` run at each of those corners on the comparator of commit
+3e8646a.
 
 Performance
 -----------

@@ -191,7 +191,7 @@ doc/accuracy.rst). The chain and trim settings and their accuracy are in doc/acc
 | `rtl/` | The trim search in SystemVerilog and its d_cosim wrapper, and in `rtl/bench/` its self-checking bench and reset test |
 | `model/` | The real-number model, its bench, the decks of its block runs, the fit and the command that runs them |
 | `flow/` | The OpenROAD flow's configuration, constraints and STA script for the trim logic |
-| `benches/` | ngspice decks, one per bench that signoff runs |
+| `benches/` | ngspice decks, one per bench that signoff runs, and the model of the amplifier's output that the comparator benches include (`tia_output.spice`) |
 | `measure/` | Python measurements used by the benches' post steps, and the tables of the sweeps |
 | `signoff/` | The configurations (the whole downconverter, and lo_core's drawing), the copy of the locked limits, and the pending list |
 | `sweeps/` | Configurations run outside CI: the crossed corners and the Monte Carlo run |

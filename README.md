@@ -115,7 +115,10 @@ cost is counted in CPU-minutes. The clean-clone `.ci/run` of commit 3e8646a, pin
 (`taskset -c 0,1 bash .ci/run` with an empty HOME and ../shared beside it), took 163.2
 CPU-minutes (user + sys of the whole run) and 83.3 minutes (4998 s) of wall time, against a budget of
 190 CPU-minutes and 105 minutes. The earlier clean-clone run of commit 8a4827c took 245
-CPU-minutes on 8 cores, and pinned to two cores it had not finished after 125 minutes.
+CPU-minutes on 8 cores, and pinned to two cores it had not finished after 125 minutes. A clean-clone
+run of commit 675f239, whose only change to the circuits' decks moved the amplifier's output model
+into one shared include, passed on 8 cores (164.4 CPU-minutes, 1416 s) with the same figures in
+every row.
 
 The ledger gives the CPU time (user + sys) of one run of each bench at tt with
 `signoff sim signoff/downconverter.toml BENCH --corner tt --samples 0 -j 1`, times the runs that

@@ -59,6 +59,14 @@ rl_bbq bbq_p bbq_n 20k
 set source_noise = 8.007764e-19
 op
 set vhigh = "$&v(vdd)"
+
+* device shares of the I output's noise at 2 MHz in the state (ip, qp), for the post step
+noise v(bbi_p, bbi_n) vrf lin 1 2meg 2meg 1
+setplot noise1
+set filetype = ascii
+write noise_devices.raw
+setplot op1
+
 set factor_sum = 0
 foreach state 0 1 2 3
   if $state = 1

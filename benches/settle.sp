@@ -66,29 +66,48 @@ cw_bbq_n bbq_n 0 8f
 cw_vcm vcm 0 20f
 cw_clk clk 0 15f
 
-.option klu
+* Every operating point here needs gmin stepping, so noopiter skips the plain
+* Newton attempt that fails before it.
+.option klu noopiter
+
+.csparam vsupply={vdd}
 
 .control
-save bbi_p bbi_n bbq_p bbq_n vdd
-op
-let vh = v(vdd)
+save bbi_p bbi_n bbq_p bbq_n
+let vh = vsupply
 set high = $&vh
 
-* settling of a 160 mV trial (code 32 to 48) on both channels, final value from DC
+* Settling of a 160 mV trial (code 32 to 48) on both channels, final value from DC.
+* The first run has no load and the frozen LO state (ip, qp); the other four take
+* the specified maximum load in each frozen LO state.
 set settle = 0
-foreach run 0 1 2
+foreach run 0 1 2 3 4
+  set cl = 2p
+  set rl = 20k
+  set load = "maximum load"
+  set gate_i = ip
+  set gate_q = qp
+  set in_high = 0
+  set qn_high = 0
   if $run = 0
     set cl = 1f
     set rl = 1e12
+    set load = "no load"
   end
-  if $run = 1
-    set cl = 2p
-    set rl = 20k
+  if ($run = 2) or ($run = 4)
+    set gate_q = qn
+    set qn_high = 1
   end
-  if $run = 2
-    alter vlo_qp = 0
-    alter vlo_qn = $high
+  if $run ge 3
+    set gate_i = in
+    set in_high = 1
   end
+  let ip_level = $high * (1 - $in_high)
+  let qp_level = $high * (1 - $qn_high)
+  alter vlo_ip = ip_level
+  alter vlo_in = $high - ip_level
+  alter vlo_qp = qp_level
+  alter vlo_qn = $high - qp_level
   foreach node bbi_p bbi_n bbq_p bbq_n
     alter cl_$node = $cl
   end
@@ -98,17 +117,21 @@ foreach run 0 1 2
   op
   set final = $curplot
   alter vc4 dc = 0
-  tran 0.1n 85.1n
+  * A 0.5 ns step moved the residual by under 2 uV from a 0.1 ns step at tt and
+  * ss_cold, with a quarter of the time points.
+  tran 0.5n 85.1n
   foreach ch i q
     let out = v(bb{$ch}_p) - v(bb{$ch}_n)
-    let last = out[length(out) - 1]
-    let residual = 1000 * abs(last - ({$final}.v(bb{$ch}_p) - {$final}.v(bb{$ch}_n)))
-    let step = 1000 * ({$final}.v(bb{$ch}_p) - {$final}.v(bb{$ch}_n) - out[0])
-    echo "settling run $run $ch: step $&step mV, residual $&residual mV"
+    let settled = {$final}.v(bb{$ch}_p) - {$final}.v(bb{$ch}_n)
+    let residual = 1000 * abs(out[length(out) - 1] - settled)
+    let step = 1000 * (settled - out[0])
+    set residual_$ch = "$&residual"
+    set step_$ch = "$&step"
     if residual gt $settle
       set settle = $&residual
     end
   end
+  echo "state ($gate_i, $gate_q), $load: residual I $residual_i mV, Q $residual_q mV, steps $step_i and $step_q mV"
 end
 
 echo "settle_mv = $settle"

@@ -285,6 +285,11 @@ else
 end
 echo "done_ns = $&done_ns"
 echo "done_edge = $&done_edge"
+
+* differential outputs for the trial residuals (measure.trial_residual)
+set wr_singlescale
+set wr_vecnames
+wrdata trim_outputs.dat vbi vbq
 rusage all
 .endc
 .end

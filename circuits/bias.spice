@@ -8,8 +8,8 @@ xref iref iref vss vss sky130_fd_pr__nfet_01v8 w=5 l=4 ad=1.45 as=1.45 pd=10.58 
 xdac_i ibias_dac_i iref vss vss sky130_fd_pr__nfet_01v8 w=10.2 l=4 nf=2 ad=2.218 as=2.218 pd=16.17 ps=16.17
 xdac_q ibias_dac_q iref vss vss sky130_fd_pr__nfet_01v8 w=10.2 l=4 nf=2 ad=2.218 as=2.218 pd=16.17 ps=16.17
 
-* common-mode reference, 40 uA into 13.3 kohm with 2 pF, stiff against kicks from the
-* amplifiers' error and bypass pairs at start-up
+* common-mode reference, 40 uA into 13.3 kohm. The hold capacitor is 0.5 pF, so the
+* node's pole sits near 24 MHz, above the amplifiers' closed-loop bandwidth
 * iref is a bandgap voltage over the same resistor type, so vcm holds 0.55 V over corners
 xvcm_sink vcm_mirror iref vss vss sky130_fd_pr__nfet_01v8 w=20 l=4 nf=4 ad=3.625 as=3.625 pd=26.45 ps=26.45
 xvcm_diode vcm_mirror vcm_mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=48 l=2 nf=4 ad=8.7 as=8.7 pd=61.45 ps=61.45

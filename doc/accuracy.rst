@@ -622,3 +622,83 @@ times before.
 The start-up bench's reference now ramps with vdd through kit PMOS mirror devices. Start-up moved
 from 172.97, 233.53 and 138.53 ns to 174.64, 235.17 and 144.72 ns at tt, ss_cold and ff_hot, with
 84,000 iterations and 20,200 to 20,700 accepted points at each corner before and after.
+
+Trial residuals
+---------------
+
+The settle bench steps both DACs from code 32 to 48 in each of the four frozen LO states, (ip, qp),
+(ip, qn), (in, qp) and (in, qn), with the specified maximum load of 2 pF and 20 kohm, and once more
+in (ip, qp) with no load. It prints each state's residual 65 ns after the step, and settle_mv stays
+the worst of them. Five runs would cost more than the three it made before, so the transient's step
+went from 0.1 to 0.5 ns and the operating points skip the plain Newton attempt (``noopiter``), which
+failed before gmin stepping in every one of them. The old and the new deck were each run once with
+``signoff sim signoff/downconverter.toml settle --corner X --samples 0 -j 1`` (schematic):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Residual (mV), old deck / new deck
+     - tt
+     - ss_cold
+   * - (ip, qp), no load
+     - 0.0228 / 0.0232
+     - 0.1032 / 0.1028
+   * - (ip, qp), maximum load
+     - 0.0219 / 0.0221
+     - 0.1025 / 0.1021
+   * - (ip, qn), maximum load
+     - 2.1340 / 2.1344
+     - 1.7313 / 1.7301
+   * - (in, qp), maximum load
+     - not run / 2.1348
+     - not run / 1.7301
+   * - (in, qn), maximum load
+     - not run / 0.0221
+     - not run / 0.1021
+   * - CPU, user + sys (s)
+     - 14.4 / 11.3
+     - 18.2 / 18.6
+
+Both channels read the same in each state. The crosswise states (ip, qn) and (in, qp) are the slow
+ones, as at the crossings (doc/crossings.rst). The ff_hot corner was not run.
+
+With the LO running, the trim bench writes both differential outputs to ``trim_outputs.dat``, and
+its post step (``measure/trial_residual.py``) prints each trial's residual at its strobe and
+``trim.residual_run_mv``, the worst over both channels and the six trials. The residual is the
+output at the strobe less the value that it would settle to with that trial's code held. We remove
+the LO ripple by averaging over one whole LO period, take three such averages ending 40, 20 and
+0 ns before the strobe, all after the code changed at the previous trial's rdy, and extrapolate the
+final value with Aitken's delta-squared. That is exact when the output approaches its final value
+as a single exponential. Each average lags its end by half a period, so the last one is carried to
+the strobe along the same exponential. Changes below 10 uV over the three averages read as a
+settled output, as in the first trial, whose code has stood since reset. Where the three averages do not
+decay towards a value as one exponential (an overshoot, or the comparator's reset kick between
+them), the trial is given the larger of the two moves between them instead, with a line in the
+post step's log. At ff_hot that happens in the last trial, where the output moved by -0.34 mV and
+then by +0.01 mV. The own row
+``trial_residual_running`` prints the figure at every corner and gates nothing.
+
+The estimate was checked on the settle bench's own waveform at tt, with the 0.1 ns step
+(``tests/cases/settle_ip_qn_tt.dat``). In (ip, qn) with the maximum load it reads -2.153 mV against
+-2.134 mV from the DC final value, 0.02 mV high, and in (ip, qp) -0.030 mV against -0.022 mV.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Trim bench, one run each (extracted lo_core)
+     - tt
+     - ss_cold
+   * - residual_run_mv (mV)
+     - 0.286
+     - 0.361
+   * - Worst trial
+     - 2, I (code 32 to 16)
+     - 2, I (code 32 to 16)
+   * - Later trials, worst channel (mV)
+     - -0.121, -0.060, -0.028, -0.011
+     - -0.146, -0.074, -0.038, -0.019
+
+The running LO settles the 160 mV trial to a residual between those of the fast and the slow frozen
+states. The post step took 0.57 CPU-seconds at tt and writing the outputs about 0.05 s, against
+155 to 213 CPU-seconds for the whole trim run at tt as the load on the other cores varied (170 s
+before the change). That is under 0.5% of the bench.

@@ -1,8 +1,11 @@
-"""Table of the crossed-corner run for doc/crossings.rst."""
+"""Tables of the crossed-corner and switch sweeps for doc/crossings.rst and doc/switches.rst."""
 
 import argparse
 import json
 import math
+import re
+import shlex
+import subprocess
 import sys
 import textwrap
 from dataclasses import dataclass, field
@@ -12,8 +15,7 @@ from pathlib import Path
 from .iq import RecordError
 from .records import read_signoff_values, read_toml
 
-START = ".. crossings table start"
-END = ".. crossings table end"
+TABLE = "crossings"
 PM_DIFF = "loop.pm_diff_deg"
 PM_DIFF_AIM = 57
 WIDTH = 100
@@ -89,6 +91,91 @@ def parse_config(path):
     if not rows:
         raise RecordError(f"{path} holds no [[spec]] row")
     return corners, rows, decks
+
+
+# switches
+
+def deck_mixer(deck, root):
+    """The file that a deck includes directly and that defines the mixer, or None."""
+    if not deck.is_file():
+        raise RecordError(f"{deck} is missing")
+    for line in deck.read_text(errors="replace").splitlines():
+        match = re.match(r"""\.inc\w*\s+['"]?([^'"\s]+)""", line.strip(), re.I)
+        if not match:
+            continue
+        target = deck.parent / match[1]
+        if not target.exists():
+            target = root / match[1]
+        if not target.is_file():
+            raise RecordError(f"{deck} includes {match[1]}, which is missing")
+        if re.search(r"(?im)^\s*\.subckt\s+mixer\s", target.read_text(errors="replace")):
+            return target.resolve()
+    return None
+
+
+def mixer_switches(path):
+    """Model, w, l and nf of each distinct switch device in the mixer subcircuit of a file."""
+    found, inside = [], False
+    for line in path.read_text(errors="replace").splitlines():
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        first = words[0].lower()
+        if first == ".subckt":
+            inside = len(words) > 1 and words[1].lower() == "mixer"
+        elif first == ".ends":
+            inside = False
+        elif inside and first[0] in "xm":
+            models = [word for word in words if word.startswith("sky130_fd_pr__")]
+            sizes = dict(word.split("=", 1) for word in words if "=" in word)
+            if len(models) != 1 or not {"w", "l"} <= sizes.keys():
+                raise RecordError(f"{path}: the mixer device {words[0]} has no kit model, w or l that can be read")
+            device = f"{models[0]} with w={sizes['w']} l={sizes['l']} nf={sizes.get('nf', '1')}"
+            if device not in found:
+                found.append(device)
+    if not found:
+        raise RecordError(f"{path} defines a mixer with no switch device")
+    return found
+
+
+def switches_text(decks, root):
+    """One sentence for each mixer file that the benches include, naming its switches."""
+    root = Path(root).resolve()
+    users = {}
+    for bench, deck in decks.items():
+        if deck.endswith((".sp", ".spice", ".cir")):
+            mixer = deck_mixer(root / deck, root)
+            if mixer:
+                users.setdefault(mixer, []).append(bench)
+    if not users:
+        return ["No bench includes a mixer of its own."]
+    lines = []
+    for mixer, benches in users.items():
+        name = mixer.relative_to(root) if mixer.is_relative_to(root) else mixer
+        subject = f"The benches {join(benches)} simulate" if len(benches) > 1 else f"The bench {benches[0]} simulates"
+        lines.append(f"{subject} the mixer of ``{name}``, whose switches are {join(mixer_switches(mixer))}.")
+    return lines
+
+
+def join(words):
+    words = list(words)
+    return words[0] if len(words) == 1 else ", ".join(words[:-1]) + " and " + words[-1]
+
+
+# commit
+
+def commit_text(root):
+    """The commit of the working tree, and whether its circuits, benches or sweeps differ from it."""
+    try:
+        head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=root, capture_output=True,
+                              text=True, check=True).stdout.strip()
+        changed = subprocess.run(["git", "status", "--porcelain", "--", "circuits", "benches", "sweeps"],
+                                 cwd=root, capture_output=True, text=True, check=True).stdout.strip()
+    except (OSError, subprocess.CalledProcessError) as error:
+        raise RecordError(f"the commit of {root} can't be read: {error}") from None
+    if not head:
+        raise RecordError(f"git gives no commit for {root}")
+    return f"{head} with uncommitted changes to circuits, benches or sweeps" if changed else head
 
 
 # judging
@@ -262,10 +349,12 @@ def misses(marks, rows, corners):
     return lines
 
 
-def generate(folder, config, command):
+def generate(folder, config, command, root=".", commit=None):
     """The generated part of doc/crossings.rst, and whether everything passed."""
     folder = Path(folder)
     corners, rows, decks = read_config(config)
+    switches = switches_text(decks, root)
+    commit = commit or commit_text(root)
     values = read_signoff_values(folder / "spec" / "values.csv")
     report = read_report(folder)
     marks = collect(values, corners, rows)
@@ -277,13 +366,15 @@ def generate(folder, config, command):
         verdict = None
         origin = f"{folder}, which holds no report.json, so it is no signoff run and the table is partial"
 
-    lines = wrap(f"This table is generated by ``{command}`` from {origin}. Do not edit it by hand.",
-                          WIDTH) + [""]
+    lines = wrap(f"This table is generated by ``{command}`` from {origin}, on commit {commit}. "
+                 "Do not edit it by hand.", WIDTH) + [""]
     netlists = sorted(set(entry["netlist"] for entry in values))
     if netlists == ["schematic"]:
         lines.append("Every figure comes from the schematic (kit transistors with estimated wire loads).")
     else:
         lines.append(f"The figures come from these netlists: {', '.join(netlists)}.")
+    for line in switches:
+        lines.extend(wrap(line, WIDTH))
     lines.append("")
     for title, members, table_corners in groups(rows, corners, decks):
         lines.extend(list_table(title, members, table_corners, marks))
@@ -316,16 +407,21 @@ def generate(folder, config, command):
     return lines, not failed
 
 
-def place(doc, lines):
+def markers(table):
+    return f".. {table} table start", f".. {table} table end"
+
+
+def place(doc, lines, table=TABLE):
     """Replaces what stands between the markers of the document."""
     doc = Path(doc)
     if not doc.is_file():
         raise RecordError(f"{doc} is missing")
+    start, end = markers(table)
     text = doc.read_text().splitlines()
-    starts = [index for index, line in enumerate(text) if line.strip() == START]
-    ends = [index for index, line in enumerate(text) if line.strip() == END]
+    starts = [index for index, line in enumerate(text) if line.strip() == start]
+    ends = [index for index, line in enumerate(text) if line.strip() == end]
     if len(starts) != 1 or len(ends) != 1 or ends[0] < starts[0]:
-        raise RecordError(f"{doc} needs exactly one '{START}' line followed by one '{END}' line")
+        raise RecordError(f"{doc} needs exactly one '{start}' line followed by one '{end}' line")
     new = text[:starts[0] + 1] + [""] + lines + [""] + text[ends[0]:]
     doc.write_text("\n".join(new) + "\n")
 
@@ -335,12 +431,16 @@ def main(argv=None):
     parser.add_argument("folder", help="the --out folder of the signoff run of sweeps/crossings.toml")
     parser.add_argument("--config", default="sweeps/crossings.toml")
     parser.add_argument("--doc", default="doc/crossings.rst")
+    parser.add_argument("--table", default=TABLE, help="the words of the markers '.. WORDS table start' and end")
+    parser.add_argument("--root", default=".", help="the project's root, where the decks' paths start")
+    parser.add_argument("--commit", help="the commit to name, instead of the one that git gives for the root")
     options = parser.parse_args(argv)
 
-    command = f"python3 -m measure.crossings {options.folder}"
+    argv = sys.argv[1:] if argv is None else argv
+    command = " ".join(["python3 -m measure.crossings", *(shlex.quote(word) for word in argv)])
     try:
-        lines, passed = generate(options.folder, options.config, command)
-        place(options.doc, lines)
+        lines, passed = generate(options.folder, options.config, command, options.root, options.commit)
+        place(options.doc, lines, options.table)
     except RecordError as error:
         print(f"error: {error}", file=sys.stderr)
         return 2

@@ -15,11 +15,8 @@ from matplotlib.ticker import FixedLocator, FuncFormatter, NullLocator  # noqa: 
 
 from .chain_post import measure  # noqa: E402
 from .iq import RecordError  # noqa: E402
-from .records import read_table  # noqa: E402
+from .records import NUMBER, TRIAL, read_table  # noqa: E402
 
-NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
-TRIAL = re.compile(rf"^trial (\d+): t ({NUMBER}) ns, code_i ({NUMBER}), code_q ({NUMBER}), "
-                   rf"out_i ({NUMBER}) mV, out_q ({NUMBER}) mV(?:, rdy_i {NUMBER} ns, rdy_q {NUMBER} ns)?$")
 MEASURED = re.compile(rf"^\s*(pre_i|pre_q|post_i|post_q)\s*=\s*({NUMBER})(?:\s|$)")
 LIMIT_MV = 20
 BASEBAND_PERIOD = 256 / 900e6

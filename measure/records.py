@@ -9,6 +9,9 @@ import numpy as np
 from .iq import RecordError
 
 VALUE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+TRIAL = re.compile(rf"^trial (\d+): t ({NUMBER}) ns, code_i ({NUMBER}), code_q ({NUMBER}), "
+                   rf"out_i ({NUMBER}) mV, out_q ({NUMBER}) mV(?:, rdy_i ({NUMBER}) ns, rdy_q ({NUMBER}) ns)?$")
 
 
 def read_table(path, columns):

@@ -1,0 +1,44 @@
+Operating point and loops of the low-noise amplifier
+====================================================
+
+The low-noise rework of the amplifier (a 2 mm input pair at 0.9 mA a side, sinks of 1 mA under
+res_high_po degeneration, 240 uA cascode branches) lost its operating point at the corners, held
+its output common mode poorly, and then traded common-mode phase margin against the settling of
+a DAC trial. Each step below was found with scratch copies of the noise, loop and settle decks at
+tt, ss_cold and ff_hot on 2026-12-21.
+
+Cascode gate over corners
+-------------------------
+With the cascode gate taken from a 1.4/2 diode, as in the first cut, the gate moved from 1.14 V at
+ss_cold to 1.59 V at ff_hot, and the short cascodes (l=0.15) have a higher threshold than the
+l=1 sinks. At ss_cold the sinks and cascodes went into triode, at ff_hot the input pair did, and
+both corners settled in a state with the outputs at a rail.
+
+Fix: a second sink replica sets nbias again, and 40 uA through a res_high_po lifts it to the
+cascode gate. The cascodes are l=0.5, close enough to the sinks' threshold that the fold nodes
+follow the sinks' own need. The shift is 0.16 V at ss_cold, 0.22 V at tt and 0.29 V at ff_hot,
+and the sinks keep 0.08 to 0.11 V above their saturation voltage.
+
+Output common mode
+------------------
+The first error amplifier (a 30 um pair, 80 uA) moved only about 0.5 mS of trim current per volt
+of output common mode, while the tail's mirror error with supply and the NMOS-to-PMOS ratios move
+the needed trim by tens of uA over corners. The output common mode sat 36 to 80 mV from vcm. A
+degenerated trim and error load were tried and starved the error pair at ff_hot, where its tail
+sits only one gate-source voltage above the low output common mode.
+
+Fix: 160 uA in the error amplifier, a trim of twice the error load's width at its nominal
+160 uA, and the top sources set (16.7 um diode) so that the nominal trim is what the fold nodes
+need. The output common mode reads -3.3, +3.5 and -1.7 mV from vcm at tt, ss_cold and ff_hot
+(operating point of the noise deck).
+
+Common-mode margin against trial settling
+-----------------------------------------
+With 4.1 pF of compensation a side the margins were met (at least 58 deg) but the DAC trial in the state
+(ip, qn) left 13.5 mV at tt and 11.1 mV at ss_cold after 65 ns. Less compensation (2 pF) settles
+it, but took the common-mode margin to 47 to 52 deg. Weakening the error amplifier recovered the
+margin and cost output common-mode accuracy (up to 58 mV at ss_cold with an 8 um pair). The
+common-mode loop's second pole was the trim and error-load gates at the cmfb node, 72 um at l=1.
+
+Fix: trim and error load at l=0.5 (36 and 16 um, same ratio), which moves that pole up by about
+three, and an error pair of 40/1. Compensation is two 1 pF MIM units a side with the zero resistor of 0.8 um.

@@ -69,6 +69,13 @@ ended at 7.35 mV; with the new logic the same sample keeps code 34 and ends at 2
 trimmed offset, 7.75 mV at tt sample 6, comes from the Q comparator's own offset in that sample,
 which read +2.5 mV as negative at the bit 3 decision.
 
+The settle bench steps the DAC in all four frozen LO states with the maximum load, and once in
+(ip, qp) with none. The crosswise states (ip, qn) and (in, qp) set settle_mv, and the other two
+settle to about 0.02 mV at tt. The trim bench also prints `trim.residual_run_mv`, the worst residual
+of a trial at its strobe with the LO running, estimated from LO-period averages (own row
+`trial_residual_running`, printed, no limit). Single runs outside CI, with lo_core extracted, read
+0.29 mV at tt and 0.36 mV at ss_cold, both at the first trial after the MSB (doc/accuracy.rst).
+
 The model (doc/model.rst) takes its parameters at each corner from the lo bench's gate waveforms,
 frozen-switch runs of both channels with the bias block, the comparators' thresholds, delays and
 regeneration and one chain run, and runs trim_sar inside it in Icarus, with a decision aperture
@@ -106,6 +113,14 @@ offset to 5.3 mV there. `make montecarlo` runs 50 mismatch samples of the chain 
 (doc/montecarlo.rst), and every sample meets every row: phase error 0.73 deg worst, gain mismatch
 0.11 dB, image rejection 42.6 dB and trimmed offset 9.8 mV.
 
+Two shorter sweeps read the amplifier's frozen-switch benches (loop, settle, dac and noise) alone.
+`make crossings-short` runs them at the 16 crossings with today's switches (doc/crossings.rst), and
+`make switches` with the low-Vt 90 um candidate at the locked corners and the crossings
+(doc/switches.rst). Their first run, on commit a70939f with these sweeps added and today's
+amplifier, found the common-mode phase margin at 54.8 deg at ss, -40 C, 1.62 V with low passives (at
+least 55 deg) with either set of switches, and the candidate's trial residual over its 3 mV row at
+12 of its 19 corners (6.9 mV at tt, 32.9 mV worst).
+
 ![Baseband outputs at tt](doc/img/chain_tt.png)
 
 ## CI cost
@@ -133,6 +148,7 @@ above the 163.2 that the two-core run measured.
 | Bench or step | CPU-minutes a run | Runs in `make check` | CPU-minutes | Change |
 |---|---|---|---|---|
 | chain | 1.41 | 27 (3 corners, and 8 samples at each) | 38.1 | settles 60 ns before its record instead of 150 ns: 20% fewer iterations |
+| supply | 0.35 | 1 (its rows are at tt only) | 0.3 | new, the supply current of each group (amplifiers and bias, LO path, the rest) |
 | trim | 3.84 | 27 (3 corners, and 8 samples at each) | 103.8 | release at the worst phase (606 LO periods instead of 542), 28 fewer DAC devices, 8 more in each comparator (rdy), drive cells as resistors: about the same cost as before |
 | startup | 2.30 | 3 | 6.9 | reference ramping with vdd |
 | loop (AC only) | 1.34 | 6 (3 corners, and 3 more for the planted amplifier fault) | 8.0 | comparators as load; the settling transient moved to settle |
@@ -168,9 +184,14 @@ doc/accuracy.rst). The chain and trim settings and their accuracy are in doc/acc
 | `make picture` | Redraws `doc/img/lo_core.png` from the built GDS with KLayout (needs `$PYTHON_EXE` with the klayout module) |
 | `make check` | Builds everything from source, runs the Python tests, runs `signoff run` on each configuration in `signoff/`, and prints `signoff/pending` |
 | `make crossings` | Outside CI: the short benches and one chain run at each of the 16 crossings of process, temperature, supply and passives, then the table in `doc/crossings.rst` (about 130 CPU-minutes on the schematic core) |
+| `make crossings-short` | Outside CI: the frozen-switch benches (loop, settle, dac and noise) alone at the 16 crossings, then their own table in `doc/crossings.rst` (35 CPU-minutes, 17 minutes on two cores) |
+| `make switches` | Outside CI: the same four benches with the low-Vt 90 um candidate switches (`sweeps/mixer_lvt90.spice`) at the three locked corners and the 16 crossings, then the table in `doc/switches.rst` (41 CPU-minutes, 21 minutes on two cores) |
 | `make montecarlo` | Outside CI: 50 mismatch samples of the chain and the trim at tt, then the table in `doc/montecarlo.rst` (about 350 CPU-minutes on the schematic core) |
 
 `make check` is the project's test command, and `.ci/run` calls it after installing what it needs.
+The sweeps outside CI take every core present, or as many as `JOBS` gives (`make switches JOBS=2`).
+The costs above were measured with `JOBS=2` on commit a70939f on 2026-12-21, beside other work on
+the machine.
 
 ## Tools
 
@@ -197,6 +218,6 @@ doc/accuracy.rst). The chain and trim settings and their accuracy are in doc/acc
 | `benches/` | ngspice decks, one per bench that signoff runs, and the model of the amplifier's output that the comparator benches include (`tia_output.spice`) |
 | `measure/` | Python measurements used by the benches' post steps, and the tables of the sweeps |
 | `signoff/` | The configurations (the whole downconverter, and lo_core's drawing), the copy of the locked limits, and the pending list |
-| `sweeps/` | Configurations run outside CI: the crossed corners and the Monte Carlo run |
+| `sweeps/` | Configurations run outside CI (the crossed corners, the frozen-switch benches alone, the candidate switches and the Monte Carlo run), and the candidate mixer |
 | `tests/` | Python tests, with planted faults in `tests/faults/` |
 | `doc/` | Datasheet, design review, the model, the trim logic, layout, crossings, Monte Carlo, solver accuracy and notes on design failures |

@@ -215,17 +215,24 @@ foreach state 0 1 2 3 4
         let p1 = ph[1, n - 1]
         let cross = (m0 * m1) lt 0
         let a = cross * m0 / (m0 - m1 + 1 - cross)
+        * The continuous phase may run past +180 degrees, so each margin is wrapped into
+        * (-180, 180] before the worst is taken, else a phase of +232 reads as 412 degrees.
         let pmk = 180 + p0 + a * (p1 - p0)
+        let pmk = pmk - 360 * floor((pmk + 180) / 360)
         let pm = vecmin(pmk * cross + 1000 * (1 - cross))
         if mag[0] lt 0
           let pm = -1000
         end
 
-        * gain margin at every crossing of -180 degrees
+        * gain margin at every crossing of -180 or +180 degrees
         let down = ((p0 + 180) * (p1 + 180)) lt 0
         let b = down * (p0 + 180) / (p0 - p1 + 1 - down)
         let gmk = -(m0 + b * (m1 - m0))
         let gm = vecmin(gmk * down + 1000 * (1 - down))
+        let up = ((p0 - 180) * (p1 - 180)) lt 0
+        let b = up * (p0 - 180) / (p0 - p1 + 1 - up)
+        let gmk = -(m0 + b * (m1 - m0))
+        let gm = min(gm, vecmin(gmk * up + 1000 * (1 - up)))
         if gm lt $gm_min
           set gm_min = $&gm
         end

@@ -71,7 +71,7 @@ Operating conditions
    * - Quantity
      - Range
    * - Supply
-     - 1.62 to 1.98 V, 7.6 mA at 1.8 V and 27 C with the LO running
+     - 1.62 to 1.98 V, 11.5 mA at 1.8 V and 27 C with the LO running
    * - Temperature
      - -40 to 125 C
    * - LO
@@ -88,7 +88,7 @@ Start-up and trim
 -----------------
 
 The trim logic holds reset while the supply comes up, and with it code 32 and search high on both
-DACs. The limiters and both amplifiers start within 300 ns of the supply reaching 90% (235.2 ns
+DACs. The limiters and both amplifiers start within 300 ns of the supply reaching 90% (258.6 ns
 at worst, ss_cold), given a reference current that follows the supply as the start-up bench's does
 (a bandgap 0.3 V below vdd up to 1.2 V, mirrored into iref by a 16/2 um PMOS pair), and reset
 may be released after that with the LO running and the RF port terminated or quiet. Two flops
@@ -345,7 +345,27 @@ fixed-seed mismatch samples at each where the row asks for them, and ends SIGNOF
 
 The noise figure is an estimate, and it misses its stretch goal. ngspice has no periodic noise
 analysis and its devices are silent in transient, so it comes from .noise with the switches frozen
-in each LO state, averaged (doc/failures/noise_figure.rst). The image rejection of 40 dB is a
+in each LO state, averaged (doc/failures/noise_figure.rst). The noise bench's post step names the
+devices that dominate the I output's noise at 2 MHz in the state (ip, qp), from single runs on
+commit 36d7730 (schematic):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Noise figure
+     - Largest shares of the output noise
+   * - tt
+     - 18.3 dB
+     - input pair 25%, NMOS sinks 16%, common-mode trim devices 11%
+   * - ss_cold
+     - 15.3 dB
+     - input pair 23%, NMOS sinks 18%, trim devices 11%, I mixer switches 11%
+   * - ff_hot
+     - 20.8 dB
+     - cascodes 25%, input pair 19%, NMOS sinks 10%
+
+The image rejection of 40 dB is a
 stretch goal too. The model, which carries no mismatch, meets it at every corner (51.4 dB at
 worst), and so does the chain without mismatch (55.8 dB). With mismatch the chain meets it in 21
 of its 24 samples; the worst are 35.4, 37.8 and 39.5 dB at ss_cold samples 1, 3 and 4.
@@ -356,6 +376,42 @@ of its 24 samples; the worst are 35.4, 37.8 and 39.5 dB at ss_cold samples 1, 3 
    fLO + fLO/256. Transistors with the extracted lo_core, from the tt chain run of the
    clean-clone ``.ci/run`` of commit 3e8646a. Drawn by ``python3 -m measure.plots chain`` from
    that run folder.
+
+Supply current
+--------------
+
+The supply bench splits the current with the LO running and the trim done (transistors, lo_core
+extracted), single runs on commit 36d7730. The shares are held at tt.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Group
+     - Share at tt
+     - tt
+     - ss_cold
+     - ff_hot
+   * - Both amplifiers with the bias block
+     - at most 7.0 mA
+     - 6.72 mA
+     - 4.53 mA
+     - 10.12 mA
+   * - LO path (polyphase, limiters, switch gates)
+     - at most 5.0 mA
+     - 4.18 mA
+     - 2.63 mA
+     - 6.48 mA
+   * - Trim DACs, comparators and the rest
+     - at most 1.5 mA
+     - 0.62 mA
+     - 0.56 mA
+     - 0.70 mA
+   * - Total
+     - at most 14 mA at tt
+     - 11.52 mA
+     - 7.72 mA
+     - 17.30 mA
+
 
 Budget
 ------

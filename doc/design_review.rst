@@ -352,8 +352,9 @@ Where the covering run is not built yet, the row says so and the part stands in
        comment says 2 pF, and limiter stage 3's PMOS is 5/0.35 where the comment claims the gain
        stage's ratio.
      - minor
-     - Planned: device and comment made to agree with the amplifier and limiter rework.
-     - Not yet done.
+     - The vcm comment now gives 0.5 pF and its 24 MHz pole with the 13.3 kohm. The limiter
+       comment waits for the limiter rework.
+     - Read in ``circuits/bias.spice``. The limiter half is not yet done.
    * - 39
      - The crossing table's nominal phase error of 1.01 degree at ff, -40 C, 1.98 V, low passives
        comes from the schematic core, and a run with the extracted core gives 0.03 degree.
@@ -380,18 +381,56 @@ Where the covering run is not built yet, the row says so and the part stands in
      - The amplifier could be designed for switches that the LO path's rework then changes. From
        20 to 12 ohm of Ron the noise gain rises from about 40 to 61, and 12 dB becomes 14.6 dB.
      - serious
-     - Planned: noise and settling met with both switch options, and the noise rerun after the
-       switches are chosen.
-     - Not yet run. ``noise_figure`` at both options.
+     - The amplifier was reworked with both options in view, and ``make switches`` reads its
+       loop, settle, dac and noise benches with the low-Vt 90 um candidate. The noise rerun after
+       the switches are chosen is still to come.
+     - ``make crossings-short`` and ``make switches`` (doc/crossings.rst, doc/switches.rst).
    * - 43
      - The 14 mA were not split, and a 30 mS input stage with larger switches and limiters
        together can exceed them.
      - serious
-     - Shares at tt: amplifiers with their bias 7.0 mA, LO path 5.0 mA, the rest 1.5 mA.
-     - Not yet run. Supply split in the README with the amplifier rework.
+     - Shares at tt: amplifiers with their bias 7.0 mA, LO path 5.0 mA, the rest 1.5 mA. The
+       reworked amplifiers with the bias draw 6.72 mA, the LO path 4.18 mA and the rest 0.62 mA.
+     - ``supply`` bench, own rows ``supply_amplifiers``, ``supply_lo`` and ``supply_rest``.
    * - 44
      - Start-up margin is spent unseen. It is 233.5 ns at ss_cold against 300, and a ramped
        reference, larger mirrors and a 2 pF hold capacitor all slow it.
      - minor
      - At most 270 ns at ss_cold in each rework, and settling before measurement checked again.
+       With the reworked amplifiers it is 258.6 ns, and the chain's 60 ns of settling moves its
+       gain by 0.01 dB and its phase error by 0.008 degree against 150 ns.
      - ``startup`` with the ramped reference.
+   * - 45
+     - With ideal amplifiers the noise bench reads 9.0 dB (switches, DAC sinks, Rf), so 12 dB asks
+       each amplifier for about 1.0 nV/rtHz, about 30 mS of pair gm a side. The kit's low-Vt PMOS
+       gives gm/Id of 14 to 17 at these currents, which puts the pairs alone near the 7.0 mA share.
+     - serious
+     - The best design within the share is kept (18.3 dB at tt, 15.3 at ss_cold, 20.8 at ff_hot),
+       with the analysis and three recorded attempts.
+     - ``noise_figure`` (stretch, printed), doc/failures/noise_figure.rst.
+   * - 46
+     - An NMOS or native input pair does not fit the 0.55 V input common mode. nfet_01v8_lvt needs
+       0.68 V of gate-source voltage at ss_cold, and the native device's source window closes
+       against the PMOS pair's at ff_hot.
+     - serious
+     - PMOS input in weak inversion, sources 0.14 to 0.53 V above the input, gm held at ss_cold.
+     - Single-device sweeps in doc/failures/noise_figure.rst, ``noise`` at ss_cold.
+   * - 47
+     - A cascode gate from a plain diode moved 0.45 V over corners and lost the reworked
+       amplifier's operating point at ss_cold and ff_hot.
+     - serious
+     - Cascode gate from a second sink replica and a shift resistor, l=0.5 cascodes
+       (doc/failures/tia_low_noise_rework.rst).
+     - ``loop``, ``settle`` and ``noise`` at every corner and at the 16 crossings.
+   * - 48
+     - Less compensation for the slow frozen state (ip, qn) took the common-mode margin under
+       52 degrees, and a weaker error amplifier took the output common mode up to 58 mV from vcm.
+     - serious
+     - Short trim and error-load devices move the cmfb pole out of the common-mode loop.
+     - ``phase_margin_cm``, ``trial_settling``, the trim bench's start-state common mode.
+   * - 49
+     - The kit's models have no bin for a single device much over 1 mm wide, and m copies share one
+       mismatch draw.
+     - minor
+     - Devices over 1 mm are two instances, each with its own mismatch draw.
+     - ``offset_untrimmed`` with mismatch samples.

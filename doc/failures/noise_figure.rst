@@ -1,18 +1,19 @@
-Noise figure of the first cut
-=============================
+Noise figure
+============
 
-The ``noise`` bench (schematic, switches frozen in each LO state) estimates a double-sideband
-noise figure of 29.1 dB at tt, 25.9 dB at ss_cold and 29.4 dB at ff_hot against the 12 dB stretch
-row. This is not fixed yet.
+The ``noise`` bench (schematic, switches frozen in each LO state) estimated a double-sideband noise
+figure of 29.1 dB at tt, 25.9 dB at ss_cold and 29.4 dB at ff_hot with the first amplifier, against
+the 12 dB stretch row. The reworked amplifier reads 18.3, 15.3 and 20.8 dB (single runs of the
+noise bench on commit 36d7730). The row stays missed.
 
-Cause
------
-A spot analysis at 2 MHz with a per-device summary (tt, state (ip, qp), I output) puts the
-folded cascode's NMOS sinks first: 57% of the output noise from the I amplifier's two sinks,
-flicker included, and 16% from the Q amplifier's. The I amplifier's input pair gives 12%. At 160 uA
-each the pair devices have 2.2 mS of gm (gm/Id 13.5), while each sink has 3.0 mS at 225 uA, so the
-sinks add more noise current than the pair converts. The Q amplifier's noise reaches the I output
-through the shared RF port and the switches that overlap with it.
+Cause in the first amplifier
+----------------------------
+A spot analysis at 2 MHz with a per-device summary (tt, state (ip, qp), I output) put the folded
+cascode's NMOS sinks first: 57% of the output noise from the I amplifier's two sinks, flicker
+included, and 16% from the Q amplifier's. The I amplifier's input pair gave 12%. At 160 uA each the
+pair devices had 2.2 mS of gm (gm/Id 13.5), while each sink had 3.0 mS at 225 uA, so the sinks added
+more noise current than the pair converted. The Q amplifier's noise reaches the I output through the
+shared RF port and the switches that overlap with it.
 
 How far the amplifier must go
 -----------------------------
@@ -74,24 +75,53 @@ at tt, on 2026-12-21. None was put into circuits/tia.spice.
    (38%), the degenerated sinks (17% with flicker) and the switches. But the loop bench read a
    differential loop gain of -2.4 dB at 100 kHz: the pair's drains sit at the output device's
    gate, 0.68 V, and its sources at 0.91 V, so the pair has 0.22 V and a gds of 2.1 mS (gm/gds of
-   6.7). The gain that the noise run showed (frozen gain 4.5 dB under today's) came from that.
+   6.7). The gain that the noise run showed (frozen gain 4.5 dB under the first amplifier's) came from that.
 2. Folded again, with the same pair at 0.85 mA each (1.8 mA tail), the same degenerated sinks and
    200 uA in each cascode branch. The pair then has 0.43 V, the frozen gain is within 0.3 dB of
-   today's and the output common mode is 3.4 mV from vcm. The noise figure read 18.7 dB at tt,
-   led by the l=0.15 cascodes (21%, nearly all of it flicker noise), the pair (21%) and the
-   sinks (16%). At ss_cold and
-   ff_hot the operating point is lost: the cascode gate, taken from a 1.4/2 diode as today,
-   moves from 1.14 V (ss_cold) to 1.59 V (ff_hot) and puts the cascodes (ss_cold) or the pair
-   (ff_hot) in triode, 36.5 and 28.5 dB.
+   the first amplifier's and the output common mode is 3.4 mV from vcm. The noise figure read
+   18.7 dB at tt, led by the l=0.15 cascodes (21%, nearly all of it flicker noise), the pair (21%)
+   and the sinks (16%). At ss_cold and ff_hot the operating point is lost: the cascode gate, taken
+   from a 1.4/2 diode as in the first amplifier, moves from 1.14 V (ss_cold) to 1.59 V (ff_hot)
+   and puts the cascodes (ss_cold) or the pair (ff_hot) in triode, 36.5 and 28.5 dB.
 3. The second with cascodes at l=0.5, against their flicker noise. Their larger gate-source voltage
    left the fold node at 0.37 V under the same gate bias, the cascodes in triode, and the
    amplifier in its state with both outputs high at tt.
 
-Fix
----
-Not made yet. The second attempt is the starting point: a cascode gate bias that follows the
-sinks' headroom over corners (a replica of the degenerated sink under a replica cascode at the
-same current density), cascodes of larger area at the fold node, then the compensation for the
-larger fold-node capacitance of a 2 mm pair. The first attempt's figure shows where the noise
-goes once the sinks are degenerated, and the floor above shows that 12 dB needs about 1 nV/rtHz
-per amplifier.
+Adopted design
+--------------
+The fourth cut keeps the second attempt's structure with a cascode gate that follows the sinks
+(a second sink replica lifted by 40 uA through a res_high_po), l=0.5 cascodes, a 2 mm pair at
+0.9 mA a side, 1 mA sinks over about 150 ohm, and a stronger common-mode loop
+(doc/failures/tia_low_noise_rework.rst). Its noise bench post step gives, for the I output at
+2 MHz in the state (ip, qp):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Noise figure
+     - Largest shares
+   * - tt
+     - 18.3 dB
+     - input pair 25%, sinks 16%, trim devices 11%
+   * - ss_cold
+     - 15.3 dB
+     - input pair 23%, sinks 18%, trim devices 11%, I switches 11%
+   * - ff_hot
+     - 20.8 dB
+     - cascodes 25%, input pair 19%, sinks 10%
+
+The pair has 12 mS a side at tt (gm/Id 14). At ff_hot its sources sit only 0.14 V above the input
+common mode, so its drain-source voltage is 0.13 V, its output resistance drops, and the cascodes'
+noise reaches the fold nodes.
+
+Why 12 dB is out of reach here
+------------------------------
+The floor without amplifier noise is 9.0 dB, so 12 dB at tt asks for about 1.0 nV/rtHz per
+amplifier, flicker included. From the pair alone that is about 30 mS a side. At the gm/Id of 14 to
+17 that pfet_01v8_lvt reaches at these currents, that is 1.8 to 2.1 mA a side, 3.6 to 4.3 mA per
+amplifier for the pairs alone, against the 7.0 mA share for both amplifiers with their bias (6.72 mA
+now, with 0.9 mA a side). A complementary stage, which would reuse the current, has no NMOS pair
+that fits the 0.55 V input common mode at every corner (above). What is left inside the share are
+the sinks and trim devices (27% at tt), whose headroom at ff_hot sets their degeneration, and the
+Q amplifier's share through the overlapping switches.

@@ -92,8 +92,45 @@ commit 9c4a160. Mismatch sets the worst case. At ss_cold the phase error spreads
 0.75 deg over 40 samples outside CI (doc/montecarlo.rst), so its mean plus three sigma sits on the
 2.5 deg limit at that corner.
 
-The noise figure is a stretch row and is missed: 25.9 to 29.4 dB over the corners (29.1 dB at tt),
-estimated from .noise with the switches frozen, against 12 dB (see doc/failures/noise_figure.rst).
+### Amplifier, noise and supply
+
+The amplifiers were reworked for noise. Each input pair is now 2 mm of pfet_01v8_lvt a side on a
+1.8 mA tail, in weak inversion at the 0.55 V input common mode, where its sources sit 0.14 V
+(ff_hot) to 0.53 V (ss_cold) above the gates, so the pair keeps its gm at ss_cold. The folded
+cascode's NMOS sinks carry 1 mA each over about 150 ohm of res_high_po, and their cascodes take
+their gate from a second sink replica through a shift resistor, so that the fold nodes follow the
+sinks' headroom over corners (doc/failures/tia_low_noise_rework.rst). The noise figure stays a
+missed stretch row. It is an estimate from .noise with the switches frozen, and the noise bench's
+post step prints the devices that dominate the I output's noise at 2 MHz in the state (ip, qp).
+The figures below are single `signoff sim` runs of the noise bench on commit 36d7730 (schematic),
+against the clean-clone CI run of 3e8646a before the rework.
+
+| Corner | Before | Now | Largest shares of the output noise now |
+|---|---|---|---|
+| tt | 29.1 dB | 18.3 dB | input pair 25%, sinks 16%, trim devices 11% |
+| ss_cold | 25.9 dB | 15.3 dB | input pair 23%, sinks 18%, trim devices 11%, switches 11% |
+| ff_hot | 29.4 dB | 20.8 dB | cascodes 25%, input pair 19%, sinks 10% |
+
+12 dB is out of reach within the amplifiers' share of the supply, by the analysis and the three
+recorded attempts in doc/failures/noise_figure.rst. With ideal amplifiers the bench reads 9.0 dB
+(switches, DAC sinks and Rf), so 12 dB leaves each amplifier about 1.0 nV/rtHz. The kit's low-Vt
+PMOS reaches a gm/Id of about 14 to 17 at these currents, and at 0.55 V of input common mode an
+NMOS or native input pair has no room for its tail at the corners.
+
+The supply bench splits the supply current into three groups with the LO running (the trim done,
+codes at mid-scale, comparators idle). Its rows hold the shares at tt. Before the rework it was
+run on commit a70939f with the bench added, and now on 36d7730 (lo_core extracted, the other blocks
+schematic):
+
+| Group | Share at tt | Before, tt | Now, tt | Now, ss_cold | Now, ff_hot |
+|---|---|---|---|---|---|
+| Both amplifiers with the bias block | at most 7.0 mA | 2.79 mA | 6.72 mA | 4.53 mA | 10.12 mA |
+| LO path (polyphase, limiters, switch gates) | at most 5.0 mA | 4.18 mA | 4.18 mA | 2.63 mA | 6.48 mA |
+| Trim DACs, comparators and the rest | at most 1.5 mA | 0.62 mA | 0.62 mA | 0.56 mA | 0.70 mA |
+| Total | at most 14 mA (the specification's row) | 7.59 mA | 11.52 mA | 7.72 mA | 17.30 mA |
+
+The shares are set at tt, as the specification's supply row is. The amplifiers' bias follows a
+constant-gm reference, so their current rises by half at ff_hot.
 
 lo_core has a configuration of its own, `signoff/lo_core.toml`, which ends SIGNOFF PASS: DRC in
 KLayout and Magic, LVS, extraction, the planted missing gate via caught by LVS, and the gate I/Q

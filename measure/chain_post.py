@@ -1,11 +1,10 @@
 """Post step of the chain bench: I/Q figures of one coherent baseband period."""
 
-import os
 import sys
 from pathlib import Path
 
-from .iq import RecordError, fit_tone, iq_figures
-from .records import read_table, read_values
+from .iq import fit_tone, iq_figures
+from .records import post_step, read_table, read_values
 
 
 def tones(folder):
@@ -23,19 +22,13 @@ def measure(folder):
     return iq_figures(*tones(folder))
 
 
-def main():
-    folder = os.environ.get("SIGNOFF_DIR") or (sys.argv[1] if len(sys.argv) > 1 else "")
-    if not folder:
-        print("error: give the run folder (SIGNOFF_DIR or an argument)", file=sys.stderr)
-        return 2
-    try:
-        figures = measure(folder)
-    except RecordError as error:
-        print(f"error: {error}", file=sys.stderr)
-        return 1
-    for name, value in vars(figures).items():
+def report(folder):
+    for name, value in vars(measure(folder)).items():
         print(f"{name} = {value:.6g}")
-    return 0
+
+
+def main():
+    return post_step(report)
 
 
 if __name__ == "__main__":

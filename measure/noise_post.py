@@ -1,11 +1,11 @@
 """Post step of the noise bench: the devices that dominate the I output's noise at 2 MHz."""
 
-import os
 import re
 import sys
 from pathlib import Path
 
 from .iq import RecordError
+from .records import post_step
 
 TOP = 8
 
@@ -63,19 +63,13 @@ def device_shares(vectors):
     return sorted(shares.items(), key=lambda item: item[1], reverse=True)
 
 
-def main():
-    folder = os.environ.get("SIGNOFF_DIR") or (sys.argv[1] if len(sys.argv) > 1 else "")
-    if not folder:
-        print("error: give the run folder (SIGNOFF_DIR or an argument)", file=sys.stderr)
-        return 2
-    try:
-        shares = device_shares(read_raw(Path(folder) / "noise_devices.raw"))
-    except RecordError as error:
-        print(f"error: {error}", file=sys.stderr)
-        return 1
-    for path, share in shares[:TOP]:
+def report(folder):
+    for path, share in device_shares(read_raw(folder / "noise_devices.raw"))[:TOP]:
         print(f"noise share at 2 MHz, I output, (ip, qp): {100 * share:5.1f}% {path}")
-    return 0
+
+
+def main():
+    return post_step(report)
 
 
 if __name__ == "__main__":

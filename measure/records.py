@@ -1,6 +1,8 @@
 """Readers for what ngspice writes: wrdata tables and 'name = number' lines."""
 
+import os
 import re
+import sys
 import tomllib
 from pathlib import Path
 
@@ -104,3 +106,22 @@ def read_toml(path):
         return tomllib.loads(path.read_text())
     except tomllib.TOMLDecodeError as error:
         raise RecordError(f"{path}: {error}") from None
+
+
+def post_step(report, argv=None):
+    """Runs a bench's post step on its run folder (SIGNOFF_DIR, else the first argument).
+
+    report(folder) reads the records and prints the figures. The exit code is 0 when it did, 1 for
+    a missing or garbled record, and 2 without a folder.
+    """
+    argv = sys.argv if argv is None else argv
+    folder = os.environ.get("SIGNOFF_DIR") or (argv[1] if len(argv) > 1 else "")
+    if not folder:
+        print("error: give the run folder (SIGNOFF_DIR or an argument)", file=sys.stderr)
+        return 2
+    try:
+        report(Path(folder))
+    except RecordError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    return 0

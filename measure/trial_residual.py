@@ -2,14 +2,13 @@
 
 import dataclasses
 import math
-import os
 import sys
 from pathlib import Path
 
 import numpy as np
 
 from .iq import RecordError, record
-from .records import TRIAL, read_table
+from .records import TRIAL, post_step, read_table
 
 LO_PERIOD = 1 / 900e6
 SPACING = 20e-9
@@ -141,23 +140,18 @@ def measure(folder):
     return residuals(trials, table["time"], table["vbi"], table["vbq"])
 
 
-def main():
-    folder = os.environ.get("SIGNOFF_DIR") or (sys.argv[1] if len(sys.argv) > 1 else "")
-    if not folder:
-        print("error: give the run folder (SIGNOFF_DIR or an argument)", file=sys.stderr)
-        return 2
-    try:
-        found = measure(folder)
-    except RecordError as error:
-        print(f"error: {error}", file=sys.stderr)
-        return 1
+def report(folder):
+    found = measure(folder)
     for entry in found:
         print(f"trial {entry.number} residual at the strobe: I {entry.residual_i * 1e3:.4f} mV, "
               f"Q {entry.residual_q * 1e3:.4f} mV")
         for note in entry.bounded:
             print(f"trial {entry.number} {note}, not one exponential: the larger move is taken")
     print(f"residual_run_mv = {worst_mv(found):.6g}")
-    return 0
+
+
+def main():
+    return post_step(report)
 
 
 if __name__ == "__main__":

@@ -28,8 +28,8 @@ degenerated trim and error load were tried and starved the error pair at ff_hot,
 sits only one gate-source voltage above the low output common mode.
 
 Fix: 160 uA in the error amplifier, a trim of twice the error load's width at its nominal
-160 uA, and the top sources set (16.7 um diode) so that the nominal trim is what the fold nodes
-need. The output common mode reads -3.3, +3.5 and -1.7 mV from vcm at tt, ss_cold and ff_hot
+160 uA, and the top sources set (17 um diode) so that the nominal trim is what the fold nodes
+need. The output common mode reads -1.0, -6.0 and +5.1 mV from vcm at tt, ss_cold and ff_hot
 (operating point of the noise deck).
 
 Common-mode margin against trial settling
@@ -40,5 +40,10 @@ it, but took the common-mode margin to 47 to 52 deg. Weakening the error amplifi
 margin and cost output common-mode accuracy (up to 58 mV at ss_cold with an 8 um pair). The
 common-mode loop's second pole was the trim and error-load gates at the cmfb node, 72 um at l=1.
 
-Fix: trim and error load at l=0.5 (36 and 16 um, same ratio), which moves that pole up by about
-three, and an error pair of 40/1. Compensation is two 1 pF MIM units a side with the zero resistor of 0.8 um.
+Fix: trim and error load at l=0.35 (25.2 and 11.2 um, the same ratio), which cuts the gate area
+on the cmfb node by a factor of eight against l=1, and an error pair of 24/1. Compensation is two
+1 pF MIM units a side with the zero resistor of 0.8 um. The first run of ``make crossings-short``
+with an error pair of 40/1 and l=0.5 trim devices read 54.3 degrees of common-mode margin at ss,
+125 C, 1.62 V with low passives, and as much at 1.98 V, where the bench then printed the margin
+unwrapped as 414 degrees. The narrower pair and shorter trim read 58 to 61 degrees at those
+crossings in the loop deck with the maximum load. doc/crossings.rst gives the rerun.

@@ -19,11 +19,12 @@ xnbias_r4 nb4 nb5 vss sky130_fd_pr__res_high_po w=1.41 l=2.2
 xnbias_r5 nb5 vss vss sky130_fd_pr__res_high_po w=1.41 l=2.2
 
 * Cascode gate. A second sink replica sets nbias again, and 40 uA through the shift
-* resistor lifts it by 0.16 V (ss_cold) to 0.29 V (ff_hot). The cascodes are long enough
-* to share the sinks' threshold, so the sinks keep 0.08 to 0.11 V above their saturation
-* voltage at every corner.
+* resistor lifts it by 0.14 V (ss_cold) to 0.26 V (ff_hot). The cascodes are long enough
+* to share the sinks' threshold, so the sinks keep 0.06 to 0.08 V above their saturation
+* voltage at every corner, and the pair keeps 0.18 V at ff_hot. With 0.15 V there, its
+* gain moved enough with mismatch to take the I/Q gain match past 0.3 dB.
 xpcasc casc ibias vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=2 ad=9.28 as=9.28 pd=64.58 ps=64.58
-xshift casc cr vss sky130_fd_pr__res_high_po w=1.41 l=22
+xshift casc cr vss sky130_fd_pr__res_high_po w=1.41 l=19
 xnrep cr cr cr1 vss sky130_fd_pr__nfet_01v8 w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
 xnrep_r1 cr1 cr2 vss sky130_fd_pr__res_high_po w=1.41 l=2.2
 xnrep_r2 cr2 cr3 vss sky130_fd_pr__res_high_po w=1.41 l=2.2
@@ -63,7 +64,7 @@ xhelper ibias help vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=
 xtail_a tail ibias vdd vdd sky130_fd_pr__pfet_01v8 w=720 l=2 nf=24 ad=108.7 as=108.7 pd=757.2 ps=757.2
 xtail_b tail ibias vdd vdd sky130_fd_pr__pfet_01v8 w=720 l=2 nf=24 ad=108.7 as=108.7 pd=757.2 ps=757.2
 * Two millimetres a side for gm/Id near 14 (12 mS a side at tt), in weak inversion so that
-* the sources sit only 0.14 (ff_hot) to 0.53 V (ss_cold) above the 0.55 V input common
+* the sources sit only 0.13 (ff_hot) to 0.53 V (ss_cold) above the 0.55 V input common
 * mode and the pair keeps its gm at ss_cold. Each side is two devices of 1 mm, each with
 * its own mismatch draw.
 xin_p_a fold_n in_p tail tail sky130_fd_pr__pfet_01v8_lvt w=1000 l=0.35 nf=50 ad=147.9 as=147.9 pd=1035 ps=1035

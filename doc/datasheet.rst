@@ -88,7 +88,7 @@ Start-up and trim
 -----------------
 
 The trim logic holds reset while the supply comes up, and with it code 32 and search high on both
-DACs. The limiters and both amplifiers start within 300 ns of the supply reaching 90% (258.6 ns
+DACs. The limiters and both amplifiers start within 300 ns of the supply reaching 90% (264.1 ns
 at worst, ss_cold), given a reference current that follows the supply as the start-up bench's does
 (a bandgap 0.3 V below vdd up to 1.2 V, mirrored into iref by a 16/2 um PMOS pair), and reset
 may be released after that with the LO running and the RF port terminated or quiet. Two flops
@@ -347,7 +347,7 @@ The noise figure is an estimate, and it misses its stretch goal. ngspice has no 
 analysis and its devices are silent in transient, so it comes from .noise with the switches frozen
 in each LO state, averaged (doc/failures/noise_figure.rst). The noise bench's post step names the
 devices that dominate the I output's noise at 2 MHz in the state (ip, qp), from single runs on
-commit 36d7730 (schematic):
+commit 385f8fc (schematic):
 
 .. list-table::
    :header-rows: 1
@@ -360,10 +360,10 @@ commit 36d7730 (schematic):
      - input pair 25%, NMOS sinks 16%, common-mode trim devices 11%
    * - ss_cold
      - 15.3 dB
-     - input pair 23%, NMOS sinks 18%, trim devices 11%, I mixer switches 11%
+     - input pair 23%, NMOS sinks 19%, trim devices 11%, I mixer switches 10%
    * - ff_hot
-     - 20.8 dB
-     - cascodes 25%, input pair 19%, NMOS sinks 10%
+     - 20.6 dB
+     - cascodes 24%, input pair 20%, NMOS sinks 10%
 
 The image rejection of 40 dB is a
 stretch goal too. The model, which carries no mismatch, meets it at every corner (51.4 dB at
@@ -381,7 +381,7 @@ Supply current
 --------------
 
 The supply bench splits the current with the LO running and the trim done (transistors, lo_core
-extracted), single runs on commit 36d7730. The shares are held at tt.
+extracted), single runs on commit 385f8fc. The shares are held at tt.
 
 .. list-table::
    :header-rows: 1
@@ -393,13 +393,13 @@ extracted), single runs on commit 36d7730. The shares are held at tt.
      - ff_hot
    * - Both amplifiers with the bias block
      - at most 7.0 mA
-     - 6.72 mA
-     - 4.53 mA
-     - 10.12 mA
+     - 6.70 mA
+     - 4.51 mA
+     - 10.10 mA
    * - LO path (polyphase, limiters, switch gates)
      - at most 5.0 mA
      - 4.18 mA
-     - 2.63 mA
+     - 2.64 mA
      - 6.48 mA
    * - Trim DACs, comparators and the rest
      - at most 1.5 mA
@@ -408,9 +408,9 @@ extracted), single runs on commit 36d7730. The shares are held at tt.
      - 0.70 mA
    * - Total
      - at most 14 mA at tt
-     - 11.52 mA
-     - 7.72 mA
-     - 17.30 mA
+     - 11.50 mA
+     - 7.70 mA
+     - 17.27 mA
 
 
 Budget

@@ -16,8 +16,8 @@ both corners settled in a state with the outputs at a rail.
 
 Fix: a second sink replica sets nbias again, and 40 uA through a res_high_po lifts it to the
 cascode gate. The cascodes are l=0.5, close enough to the sinks' threshold that the fold nodes
-follow the sinks' own need. The shift is 0.16 V at ss_cold, 0.22 V at tt and 0.29 V at ff_hot,
-and the sinks keep 0.08 to 0.11 V above their saturation voltage.
+follow the sinks' own need. The shift is 0.14 V at ss_cold, 0.19 V at tt and 0.26 V at ff_hot,
+and the sinks keep 0.06 to 0.08 V above their saturation voltage.
 
 Output common mode
 ------------------
@@ -29,7 +29,7 @@ sits only one gate-source voltage above the low output common mode.
 
 Fix: 160 uA in the error amplifier, a trim of twice the error load's width at its nominal
 160 uA, and the top sources set (17 um diode) so that the nominal trim is what the fold nodes
-need. The output common mode reads -1.0, -6.0 and +5.1 mV from vcm at tt, ss_cold and ff_hot
+need. The output common mode reads -2.0, -5.6 and +3.5 mV from vcm at tt, ss_cold and ff_hot
 (operating point of the noise deck).
 
 Common-mode margin against trial settling
@@ -47,3 +47,17 @@ with an error pair of 40/1 and l=0.5 trim devices read 54.3 degrees of common-mo
 125 C, 1.62 V with low passives, and as much at 1.98 V, where the bench then printed the margin
 unwrapped as 414 degrees. The narrower pair and shorter trim read 58 to 61 degrees at those
 crossings in the loop deck with the maximum load. doc/crossings.rst gives the rerun.
+
+I/Q gain match at ff_hot
+------------------------
+The first clean-clone CI run of the reworked amplifier (commit 385f8fc, two cores) failed the gain
+mismatch row at ff_hot sample 1: 0.322 dB against 0.3, with I at 19.35 dB and Q at 19.03 dB, where
+the first amplifier's worst over every sample was 0.18 dB. With the shift resistor at 22 um the
+fold nodes sat 0.53 to 0.56 V at ff_hot and left the input pair 0.15 V of drain-source voltage.
+Its output resistance was then low and sensitive to the operating point, so the amplifier's gain at
+the 3.5 MHz tone, and with it the closed-loop gain, moved with mismatch.
+
+Fix: the shift resistor at 19 um, which lowers the fold nodes by about 0.03 V and leaves the pair
+0.18 V at ff_hot. Chain runs at ff_hot with the first two samples read 0.212 and 0.004 dB. Shifts
+of 17 um (0.227 dB) and an l=0.5 pair (0.208 dB, but 55 degrees of common-mode margin at ff_hot)
+were run beside it.

@@ -102,14 +102,14 @@ their gate from a second sink replica through a shift resistor, so that the fold
 sinks' headroom over corners (doc/failures/tia_low_noise_rework.rst). The noise figure stays a
 missed stretch row. It is an estimate from .noise with the switches frozen, and the noise bench's
 post step prints the devices that dominate the I output's noise at 2 MHz in the state (ip, qp).
-The figures below are single `signoff sim` runs of the noise bench on commit 36d7730 (schematic),
+The figures below are single `signoff sim` runs of the noise bench on commit 385f8fc (schematic),
 against the clean-clone CI run of 3e8646a before the rework.
 
 | Corner | Before | Now | Largest shares of the output noise now |
 |---|---|---|---|
 | tt | 29.1 dB | 18.3 dB | input pair 25%, sinks 16%, trim devices 11% |
-| ss_cold | 25.9 dB | 15.3 dB | input pair 23%, sinks 18%, trim devices 11%, switches 11% |
-| ff_hot | 29.4 dB | 20.8 dB | cascodes 25%, input pair 19%, sinks 10% |
+| ss_cold | 25.9 dB | 15.3 dB | input pair 23%, sinks 19%, trim devices 11%, switches 10% |
+| ff_hot | 29.4 dB | 20.6 dB | cascodes 24%, input pair 20%, sinks 10% |
 
 12 dB is out of reach within the amplifiers' share of the supply, by the analysis and the three
 recorded attempts in doc/failures/noise_figure.rst. With ideal amplifiers the bench reads 9.0 dB
@@ -119,15 +119,15 @@ NMOS or native input pair has no room for its tail at the corners.
 
 The supply bench splits the supply current into three groups with the LO running (the trim done,
 codes at mid-scale, comparators idle). Its rows hold the shares at tt. Before the rework it was
-run on commit a70939f with the bench added, and now on 36d7730 (lo_core extracted, the other blocks
+run on commit a70939f with the bench added, and now on 385f8fc (lo_core extracted, the other blocks
 schematic):
 
 | Group | Share at tt | Before, tt | Now, tt | Now, ss_cold | Now, ff_hot |
 |---|---|---|---|---|---|
-| Both amplifiers with the bias block | at most 7.0 mA | 2.79 mA | 6.72 mA | 4.53 mA | 10.12 mA |
-| LO path (polyphase, limiters, switch gates) | at most 5.0 mA | 4.18 mA | 4.18 mA | 2.63 mA | 6.48 mA |
+| Both amplifiers with the bias block | at most 7.0 mA | 2.79 mA | 6.70 mA | 4.51 mA | 10.10 mA |
+| LO path (polyphase, limiters, switch gates) | at most 5.0 mA | 4.18 mA | 4.18 mA | 2.64 mA | 6.48 mA |
 | Trim DACs, comparators and the rest | at most 1.5 mA | 0.62 mA | 0.62 mA | 0.56 mA | 0.70 mA |
-| Total | at most 14 mA (the specification's row) | 7.59 mA | 11.52 mA | 7.72 mA | 17.30 mA |
+| Total | at most 14 mA (the specification's row) | 7.59 mA | 11.50 mA | 7.70 mA | 17.27 mA |
 
 The shares are set at tt, as the specification's supply row is. The amplifiers' bias follows a
 constant-gm reference, so their current rises by half at ff_hot.
@@ -153,10 +153,12 @@ offset to 5.3 mV there. `make montecarlo` runs 50 mismatch samples of the chain 
 Two shorter sweeps read the amplifier's frozen-switch benches (loop, settle, dac and noise) alone.
 `make crossings-short` runs them at the 16 crossings with today's switches (doc/crossings.rst), and
 `make switches` with the low-Vt 90 um candidate at the locked corners and the crossings
-(doc/switches.rst). Their first run, on commit a70939f with these sweeps added and today's
-amplifier, found the common-mode phase margin at 54.8 deg at ss, -40 C, 1.62 V with low passives (at
-least 55 deg) with either set of switches, and the candidate's trial residual over its 3 mV row at
-12 of its 19 corners (6.9 mV at tt, 32.9 mV worst).
+(doc/switches.rst). With the reworked amplifier (runs on commit 6d9dbb3) every phase margin holds
+57.8 degrees at least, common mode and differential, LO running and stopped, with either set of
+switches, and the gain margin is at least 7.7 dB. The trial residual still misses 3 mV at five
+crossings with today's switches (20.5 mV worst, at ff, -40 C, 1.98 V, high passives), and with the
+candidate at 12 of its 19 corners, tt (7.2 mV) and ss_cold (11.0 mV) among them. Both stand in
+`signoff/pending` (`crossed_corners`, `switch_option_lvt90`).
 
 ![Baseband outputs at tt](doc/img/chain_tt.png)
 
@@ -174,32 +176,31 @@ every row.
 
 The ledger gives the CPU time (user + sys) of one run of each bench at tt with
 `signoff sim signoff/downconverter.toml BENCH --corner tt --samples 0 -j 1`, times the runs that
-`make check` makes of it, faults included. Each was run one at a time on a core of its own
-(`taskset -c 7`) on 2026-12-21, on commit 3e8646a, while the two-core CI run used two other
-cores. lo_core's configuration was timed as one `signoff run signoff/lo_core.toml`, sar_flow as
-one `bash flow/sar_flow.sh`, and the layout as one `make layout`. CPU times on this machine move
-by up to a third with the load on the other cores (one trim run at tt took 2.5 CPU-minutes with
-three other runs beside it and 3.8 here), so the ledger is a guide and the CI run is the measure. Its total of 179.3 CPU-minutes reads
-above the 163.2 that the two-core run measured.
+`make check` makes of it, faults included. Each was run on commit 385f8fc on 2026-12-21, two at
+a time on cores 6 and 7 (`taskset`), while the two-core CI run used cores 0 and 1 and a sweep
+outside CI used four more. sar_flow was timed as one `bash flow/sar_flow.sh`. lo_core's
+configuration and the layout did not change and keep the times of the earlier ledger (commit
+3e8646a). CPU times on this machine move by up to a third with the load on the other cores, so the
+ledger is a guide and the CI run is the measure.
 
 | Bench or step | CPU-minutes a run | Runs in `make check` | CPU-minutes | Change |
 |---|---|---|---|---|
-| chain | 1.41 | 27 (3 corners, and 8 samples at each) | 38.1 | settles 60 ns before its record instead of 150 ns: 20% fewer iterations |
-| supply | 0.35 | 1 (its rows are at tt only) | 0.3 | new, the supply current of each group (amplifiers and bias, LO path, the rest) |
-| trim | 3.84 | 27 (3 corners, and 8 samples at each) | 103.8 | release at the worst phase (606 LO periods instead of 542), 28 fewer DAC devices, 8 more in each comparator (rdy), drive cells as resistors: about the same cost as before |
-| startup | 2.30 | 3 | 6.9 | reference ramping with vdd |
-| loop (AC only) | 1.34 | 6 (3 corners, and 3 more for the planted amplifier fault) | 8.0 | comparators as load; the settling transient moved to settle |
-| settle | 0.23 | 3 | 0.7 | new, the transient that loop ran before |
-| model (lo, frozen switches, comparators, regeneration, chain, Icarus) | 2.37 | 3 | 7.1 | no longer rerun by the planted bias fault |
-| model_ir (the model without its chain run) | 1.33 | 6 (3 corners, and 3 more for the planted bias fault) | 8.0 | new, the short bench that the bias fault reruns |
-| sar_flow (OpenROAD flow and OpenSTA at four corners) | 4.01 | 1 | 4.0 | two more STA corners |
-| sar_rtl | 0.15 | 2 (once, and once for the planted logic fault) | 0.3 | aperture and timing checks, 80240 checks |
-| noise | 0.10 | 3 | 0.3 | |
-| lo | 0.22 | 3 | 0.7 | |
-| dac | 0.09 | 3 | 0.3 | |
-| `signoff/lo_core.toml` (DRC, LVS, extraction, 3 lo runs, planted fault) | 1.01 | 1 | 1.0 | |
-| `make layout` (drawing, extraction, reduction) | 0.16 | 1 | 0.2 | |
-| Total | | | 179.3 | |
+| chain | 1.69 | 27 (3 corners, and 8 samples at each) | 45.6 | the low-noise amplifier: 1.41 before |
+| supply | 0.36 | 1 (its rows are at tt only) | 0.4 | new, the supply current of each group (amplifiers and bias, LO path, the rest) |
+| trim | 3.96 | 27 (3 corners, and 8 samples at each) | 106.9 | the low-noise amplifier, and the outputs written for the trial residual: 3.84 before |
+| startup | 2.86 | 3 | 8.6 | the low-noise amplifier: 2.30 before |
+| loop (AC only) | 1.39 | 6 (3 corners, and 3 more for the planted amplifier fault) | 8.3 | |
+| settle | 0.20 | 3 | 0.6 | every frozen LO state, with a 0.5 ns step |
+| model (lo, frozen switches, comparators, regeneration, chain, Icarus) | 2.71 | 3 | 8.1 | |
+| model_ir (the model without its chain run) | 1.26 | 6 (3 corners, and 3 more for the planted bias fault) | 7.6 | |
+| sar_flow (OpenROAD flow and OpenSTA at four corners) | 3.93 | 1 | 3.9 | |
+| sar_rtl | 0.14 | 2 (once, and once for the planted logic fault) | 0.3 | |
+| noise | 0.12 | 3 | 0.4 | the device shares for the post step |
+| lo | 0.24 | 3 | 0.7 | |
+| dac | 0.07 | 3 | 0.2 | |
+| `signoff/lo_core.toml` (DRC, LVS, extraction, 3 lo runs, planted fault) | 1.01 | 1 | 1.0 | earlier ledger |
+| `make layout` (drawing, extraction, reduction) | 0.16 | 1 | 0.2 | earlier ledger |
+| Total | | | 192.8 | |
 
 The comparator and regeneration benches are not run by `make check`, because no row uses them.
 Faults rerun only short benches now: the amplifier fault the AC loop bench, the bias fault the

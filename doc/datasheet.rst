@@ -88,7 +88,7 @@ Start-up and trim
 -----------------
 
 The trim logic holds reset while the supply comes up, and with it code 32 and search high on both
-DACs. The limiters and both amplifiers start within 300 ns of the supply reaching 90% (264.1 ns
+DACs. The limiters and both amplifiers start within 300 ns of the supply reaching 90% (263.9 ns
 at worst, ss_cold), given a reference current that follows the supply as the start-up bench's does
 (a bandgap 0.3 V below vdd up to 1.2 V, mirrored into iref by a 16/2 um PMOS pair), and reset
 may be released after that with the LO running and the RF port terminated or quiet. Two flops
@@ -208,7 +208,7 @@ signoff/downconverter.toml comparator`` run at each of those corners on the comp
 Performance
 -----------
 
-Every row comes from the clean-clone ``.ci/run`` of commit 3e8646a of 2026-12-21, pinned to two
+Every row comes from the clean-clone ``.ci/run`` of commit 0b24c1f of 2026-12-21, pinned to two
 cores, whose ``make check`` runs ``signoff run signoff/downconverter.toml`` over the three corners
 (tt; ss at 1.62 V and -40 C with high passives; ff at 1.98 V and 125 C with low passives) with 8
 fixed-seed mismatch samples at each where the row asks for them, and ends SIGNOFF PASS.
@@ -224,13 +224,13 @@ fixed-seed mismatch samples at each where the row asks for them, and ends SIGNOF
      - Source
    * - Image rejection of the chain, nominal
      - at least 30 dB
-     - 55.8 dB
-     - tt
-     - 55.8 dB
+     - 53.2 dB
+     - ss_cold
+     - 54.1 dB
      - transistors, chain bench
    * - Image rejection of the chain with mismatch (printed)
      - none
-     - 35.4 dB
+     - 36.1 dB
      - ss_cold, sample 1
      - 
      - transistors, chain bench
@@ -242,27 +242,27 @@ fixed-seed mismatch samples at each where the row asks for them, and ends SIGNOF
      - model
    * - I/Q phase error
      - at most 2.5 deg
-     - 1.75 deg
+     - 1.44 deg
      - ss_cold, sample 1
-     - 0.18 deg
+     - 0.23 deg
      - transistors, chain bench
    * - I/Q gain mismatch
      - at most 0.3 dB
-     - 0.18 dB
-     - ss_cold, sample 4
-     - 0.008 dB
+     - 0.21 dB
+     - ff_hot, sample 1
+     - 0.004 dB
      - transistors, chain bench
    * - Conversion gain, RF open circuit to differential baseband
      - at least 18 dB
-     - 19.74 dB
+     - 19.48 dB
      - ff_hot
      - 20.94 dB
      - transistors, chain bench
    * - Model against transistors, conversion gain
      - at most 0.5 dB
-     - 0.079 dB
+     - 0.073 dB
      - ss_cold
-     - 0.045 dB
+     - 0.047 dB
      - model and chain bench
    * - Gate I/Q phase error (printed)
      - none
@@ -272,27 +272,27 @@ fixed-seed mismatch samples at each where the row asks for them, and ends SIGNOF
      - transistors, lo bench in the model run
    * - Offset after trim
      - at most 20 mV
-     - 7.75 mV
-     - tt, sample 6
-     - 5.04 mV
+     - 6.24 mV
+     - ff_hot, sample 5
+     - 5.03 mV
      - transistors, trim bench
    * - Offset before trim (printed)
      - none
-     - 84.7 mV
-     - tt, sample 6
+     - 88.9 mV
+     - tt, sample 7
      - 0.02 mV
      - transistors, trim bench
    * - Supply current
      - at most 14 mA
-     - 7.60 mA
+     - 11.52 mA
      - tt
-     - 7.60 mA
+     - 11.52 mA
      - transistors, chain bench
    * - Start-up from the supply ramp, reference ramping with vdd
      - at most 300 ns
-     - 235.2 ns
+     - 263.9 ns
      - ss_cold
-     - 174.7 ns
+     - 209.8 ns
      - transistors, startup bench
    * - Trim time after reset release, at the worst release phase
      - at most 640 ns
@@ -302,27 +302,27 @@ fixed-seed mismatch samples at each where the row asks for them, and ends SIGNOF
      - transistors, trim bench
    * - Differential phase margin of each amplifier, comparators as load
      - at least 55 deg
-     - 57.7 deg
+     - 61.2 deg
      - ff_hot
-     - 63.4 deg
+     - 67.8 deg
      - schematic, loop bench
    * - Common-mode phase margin of each amplifier, comparators as load
      - at least 55 deg
-     - 61.9 deg
+     - 61.8 deg
      - ff_hot
-     - 65.5 deg
+     - 62.1 deg
      - schematic, loop bench
    * - Amplifier closed-loop bandwidth
      - at least 7 MHz
-     - 17.6 MHz
+     - 17.2 MHz
      - ss_cold
-     - 21.3 MHz
+     - 21.0 MHz
      - schematic, loop bench
    * - Double-sideband noise figure (estimate, stretch)
      - at most 12 dB
-     - 29.4 dB
+     - 20.1 dB
      - ff_hot
-     - 29.1 dB
+     - 18.3 dB
      - schematic, .noise with the switches frozen
    * - Trim logic, failed checks and unknown outputs
      - none
@@ -347,7 +347,7 @@ The noise figure is an estimate, and it misses its stretch goal. ngspice has no 
 analysis and its devices are silent in transient, so it comes from .noise with the switches frozen
 in each LO state, averaged (doc/failures/noise_figure.rst). The noise bench's post step names the
 devices that dominate the I output's noise at 2 MHz in the state (ip, qp), from single runs on
-commit 385f8fc (schematic):
+commit 0b24c1f (schematic):
 
 .. list-table::
    :header-rows: 1
@@ -357,31 +357,32 @@ commit 385f8fc (schematic):
      - Largest shares of the output noise
    * - tt
      - 18.3 dB
-     - input pair 25%, NMOS sinks 16%, common-mode trim devices 11%
+     - input pair 25%, NMOS sinks 15%, common-mode trim devices 11%
    * - ss_cold
      - 15.3 dB
-     - input pair 23%, NMOS sinks 19%, trim devices 11%, I mixer switches 10%
+     - input pair 23%, NMOS sinks 18%, trim devices 11%, I mixer switches 11%
    * - ff_hot
-     - 20.6 dB
-     - cascodes 24%, input pair 20%, NMOS sinks 10%
+     - 20.1 dB
+     - input pair 22%, cascodes 18%, NMOS sinks 11%, trim devices 9%
 
 The image rejection of 40 dB is a
 stretch goal too. The model, which carries no mismatch, meets it at every corner (51.4 dB at
-worst), and so does the chain without mismatch (55.8 dB). With mismatch the chain meets it in 21
-of its 24 samples; the worst are 35.4, 37.8 and 39.5 dB at ss_cold samples 1, 3 and 4.
+worst), and so does the chain without mismatch (53.2 dB). With mismatch the chain meets it in 20
+of its 24 samples; the worst are 36.1, 38.2, 38.9 and 38.9 dB at ss_cold sample 1, ff_hot sample
+1, tt sample 1 and ss_cold sample 3.
 
 .. figure:: img/chain_tt.png
 
    Baseband outputs of the chain bench at tt over the recorded period, with a 5 mV peak RF tone at
    fLO + fLO/256. Transistors with the extracted lo_core, from the tt chain run of the
-   clean-clone ``.ci/run`` of commit 3e8646a. Drawn by ``python3 -m measure.plots chain`` from
+   clean-clone ``.ci/run`` of commit 0b24c1f. Drawn by ``python3 -m measure.plots chain`` from
    that run folder.
 
 Supply current
 --------------
 
 The supply bench splits the current with the LO running and the trim done (transistors, lo_core
-extracted), single runs on commit 385f8fc. The shares are held at tt.
+extracted), single runs on commit 0b24c1f. The shares are held at tt.
 
 .. list-table::
    :header-rows: 1
@@ -393,9 +394,9 @@ extracted), single runs on commit 385f8fc. The shares are held at tt.
      - ff_hot
    * - Both amplifiers with the bias block
      - at most 7.0 mA
-     - 6.70 mA
-     - 4.51 mA
-     - 10.10 mA
+     - 6.71 mA
+     - 4.52 mA
+     - 10.11 mA
    * - LO path (polyphase, limiters, switch gates)
      - at most 5.0 mA
      - 4.18 mA
@@ -408,9 +409,9 @@ extracted), single runs on commit 385f8fc. The shares are held at tt.
      - 0.70 mA
    * - Total
      - at most 14 mA at tt
-     - 11.50 mA
-     - 7.70 mA
-     - 17.27 mA
+     - 11.51 mA
+     - 7.71 mA
+     - 17.29 mA
 
 
 Budget

@@ -314,8 +314,8 @@ Where the covering run is not built yet, the row says so and the part stands in
      - The noise figure is 25.9 to 29.4 dB against the 12 dB stretch row. The fold's sinks and the
        input pair dominate under a noise gain near 40.
      - serious
-     - The amplifier was redesigned within its 7.0 mA share: 18.3, 15.3 and 20.6 dB at tt,
-       ss_cold and ff_hot with today's switches, 20.6, 18.1 and 23.0 dB with the low-Vt
+     - The amplifier was redesigned within its 7.0 mA share: 18.3, 15.3 and 20.1 dB at tt,
+       ss_cold and ff_hot with today's switches, 20.5, 18.1 and 22.6 dB with the low-Vt
        candidate. 12 dB is shown out of reach there (row 45).
      - ``noise_figure`` is printed, ``noise_stretch`` in ``signoff/pending``,
        doc/failures/noise_figure.rst.
@@ -393,14 +393,14 @@ Where the covering run is not built yet, the row says so and the part stands in
        together can exceed them.
      - serious
      - Shares at tt: amplifiers with their bias 7.0 mA, LO path 5.0 mA, the rest 1.5 mA. The
-       reworked amplifiers with the bias draw 6.70 mA, the LO path 4.18 mA and the rest 0.62 mA.
+       reworked amplifiers with the bias draw 6.71 mA, the LO path 4.18 mA and the rest 0.62 mA.
      - ``supply`` bench, own rows ``supply_amplifiers``, ``supply_lo`` and ``supply_rest``.
    * - 44
      - Start-up margin is spent unseen. It is 233.5 ns at ss_cold against 300, and a ramped
        reference, larger mirrors and a 2 pF hold capacitor all slow it.
      - minor
      - At most 270 ns at ss_cold in each rework, and settling before measurement checked again.
-       With the reworked amplifiers it is 264.1 ns, and the chain's 60 ns of settling moves its
+       With the reworked amplifiers it is 263.9 ns, and the chain's 60 ns of settling moves its
        gain by 0.01 dB and its phase error by 0.008 degree against 150 ns.
      - ``startup`` with the ramped reference.
    * - 45
@@ -408,7 +408,7 @@ Where the covering run is not built yet, the row says so and the part stands in
        each amplifier for about 1.0 nV/rtHz, about 30 mS of pair gm a side. The kit's low-Vt PMOS
        gives gm/Id of 14 to 17 at these currents, which puts the pairs alone near the 7.0 mA share.
      - serious
-     - The best design within the share is kept (18.3 dB at tt, 15.3 at ss_cold, 20.6 at ff_hot),
+     - The best design within the share is kept (18.3 dB at tt, 15.3 at ss_cold, 20.1 at ff_hot),
        with the analysis and three recorded attempts.
      - ``noise_figure`` (stretch, printed), doc/failures/noise_figure.rst.
    * - 46
@@ -437,3 +437,10 @@ Where the covering run is not built yet, the row says so and the part stands in
      - minor
      - Devices over 1 mm are two instances, each with its own mismatch draw.
      - ``offset_untrimmed`` with mismatch samples.
+   * - 50
+     - With mismatch the reworked amplifier's output common mode sits up to 94 mV from vcm in the
+       trim bench's start state (sample 1 at every corner), against the 20 mV aimed at.
+     - serious
+     - None yet. The common-mode loop needs more trim current per volt without losing the margin
+       of row 48. Listed as ``output_common_mode`` in ``signoff/pending``.
+     - The trim bench's start-state line with mismatch samples.

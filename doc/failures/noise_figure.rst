@@ -3,8 +3,8 @@ Noise figure
 
 The ``noise`` bench (schematic, switches frozen in each LO state) estimated a double-sideband noise
 figure of 29.1 dB at tt, 25.9 dB at ss_cold and 29.4 dB at ff_hot with the first amplifier, against
-the 12 dB stretch row. The reworked amplifier reads 18.3, 15.3 and 20.6 dB (single runs of the
-noise bench on commit 385f8fc). The row stays missed.
+the 12 dB stretch row. The reworked amplifier reads 18.3, 15.3 and 20.1 dB (single runs of the
+noise bench on commit 0b24c1f). The row stays missed.
 
 Cause in the first amplifier
 ----------------------------
@@ -103,16 +103,16 @@ The fourth cut keeps the second attempt's structure with a cascode gate that fol
      - Largest shares
    * - tt
      - 18.3 dB
-     - input pair 25%, sinks 16%, trim devices 11%
+     - input pair 25%, sinks 15%, trim devices 11%
    * - ss_cold
      - 15.3 dB
-     - input pair 23%, sinks 19%, trim devices 11%, I switches 10%
+     - input pair 23%, sinks 18%, trim devices 11%, I switches 11%
    * - ff_hot
-     - 20.6 dB
-     - cascodes 24%, input pair 20%, sinks 10%
+     - 20.1 dB
+     - input pair 22%, cascodes 18%, sinks 11%, trim devices 9%
 
-The pair has 12 mS a side at tt (gm/Id 14). At ff_hot its sources sit only 0.14 V above the input
-common mode, so its drain-source voltage is 0.15 V, its output resistance drops, and the cascodes'
+The pair has 12 mS a side at tt (gm/Id 14). At ff_hot its sources sit only 0.13 V above the input
+common mode, so its drain-source voltage is 0.18 V, its output resistance drops, and the cascodes'
 noise reaches the fold nodes.
 
 Why 12 dB is out of reach here
@@ -120,8 +120,8 @@ Why 12 dB is out of reach here
 The floor without amplifier noise is 9.0 dB, so 12 dB at tt asks for about 1.0 nV/rtHz per
 amplifier, flicker included. From the pair alone that is about 30 mS a side. At the gm/Id of 14 to
 17 that pfet_01v8_lvt reaches at these currents, that is 1.8 to 2.1 mA a side, 3.6 to 4.3 mA per
-amplifier for the pairs alone, against the 7.0 mA share for both amplifiers with their bias (6.70 mA
+amplifier for the pairs alone, against the 7.0 mA share for both amplifiers with their bias (6.71 mA
 now, with 0.9 mA a side). A complementary stage, which would reuse the current, has no NMOS pair
 that fits the 0.55 V input common mode at every corner (above). What is left inside the share are
-the sinks and trim devices (27% at tt), whose headroom at ff_hot sets their degeneration, and the
+the sinks and trim devices (26% at tt), whose headroom at ff_hot sets their degeneration, and the
 Q amplifier's share through the overlapping switches.

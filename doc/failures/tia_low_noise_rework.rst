@@ -30,7 +30,13 @@ sits only one gate-source voltage above the low output common mode.
 Fix: 160 uA in the error amplifier, a trim of twice the error load's width at its nominal
 160 uA, and the top sources set (17 um diode) so that the nominal trim is what the fold nodes
 need. The output common mode reads -2.0, -5.6 and +3.5 mV from vcm at tt, ss_cold and ff_hot
-(operating point of the noise deck).
+(operating point of the noise deck). With mismatch it does not hold: the trim bench's start state
+in the CI run of 0b24c1f reads up to 94.3 mV from vcm (ff_hot sample 1), and 82.6 to 94.3 mV in
+sample 1 at every corner, where the first amplifier read 49 mV at worst. The sinks and the tail
+carry 1 mA each, so a mismatch of a few percent moves the trim that the fold nodes need by tens of
+uA, against about 1 mS of trim current per volt of output common mode. This is not fixed yet and
+stands in ``signoff/pending``. A stronger common-mode loop has to keep the margin that the next
+section found.
 
 Common-mode margin against trial settling
 -----------------------------------------

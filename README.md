@@ -23,37 +23,43 @@ lo_core (the polyphase network, the limiters and the mixer switches) is simulate
 extracted layout, with parallel fingers merged (doc/layout.rst, doc/accuracy.rst). tia, trim_dac,
 comparator and bias are schematics (kit transistors with estimated wire loads), and the loop,
 settle, dac and noise benches and the model's frozen-switch runs use the schematic mixer. The
-figures come from the clean-clone `.ci/run` of commit 3e8646a of 2026-12-21, pinned to two cores,
+figures come from the clean-clone `.ci/run` of commit 0b24c1f of 2026-12-21, pinned to two cores,
 whose `make check` ran `signoff run` on both configurations: the three corners of the locked
 limits (tt; ss at 1.62 V and -40 C with high passives; ff at 1.98 V and 125 C with low passives),
 with 8 fixed-seed mismatch samples at each corner where the row asks for them.
-`signoff/downconverter.toml` ended SIGNOFF PASS with its 27 rows and 3 planted faults, and
+`signoff/downconverter.toml` ended SIGNOFF PASS with its 36 rows and 3 planted faults, and
 `signoff/lo_core.toml` SIGNOFF PASS.
 
 | Row | Limit | Worst | Where | Typical (tt) |
 |---|---|---|---|---|
-| Image rejection of the chain, every corner | at least 30 dB | 55.8 dB | tt | 55.8 dB |
-| Image rejection of the chain with mismatch (printed, no row) | none | 35.4 dB | ss_cold, sample 1 | |
+| Image rejection of the chain, every corner | at least 30 dB | 53.2 dB | ss_cold | 54.1 dB |
+| Image rejection of the chain with mismatch (printed, no row) | none | 36.1 dB | ss_cold, sample 1 | |
 | Image rejection from the model, every corner | at least 30 dB | 51.4 dB | tt | 51.4 dB |
 | Image rejection from the model without its chain run (own row) | at least 30 dB | 51.4 dB | tt | 51.4 dB |
-| Model against the chain's conversion gain, every corner | at most 0.5 dB | 0.079 dB | ss_cold | 0.045 dB |
+| Model against the chain's conversion gain, every corner | at most 0.5 dB | 0.073 dB | ss_cold | 0.047 dB |
 | Gate I/Q phase error, lo bench in the model run (printed) | none | 0.337 deg | tt | 0.337 deg |
-| I/Q phase error, every corner and sample | at most 2.5 deg | 1.75 deg | ss_cold, sample 1 | 0.18 deg |
-| I/Q gain mismatch, every corner and sample | at most 0.3 dB | 0.18 dB | ss_cold, sample 4 | 0.008 dB |
-| Conversion gain, every corner | at least 18 dB | 19.74 dB | ff_hot | 20.94 dB |
-| Supply current, tt | at most 14 mA | 7.60 mA | tt | 7.60 mA |
-| Offset after trim, every corner and sample | at most 20 mV | 7.75 mV | tt, sample 6 | 5.04 mV |
-| Offset before trim (printed) | none | 84.7 mV | tt, sample 6 | 0.02 mV |
-| Start-up from the supply ramp, reference ramping with vdd (startup bench) | at most 300 ns | 235.2 ns | ss_cold | 174.7 ns |
+| I/Q phase error, every corner and sample | at most 2.5 deg | 1.44 deg | ss_cold, sample 1 | 0.23 deg |
+| I/Q gain mismatch, every corner and sample | at most 0.3 dB | 0.21 dB | ff_hot, sample 1 | 0.004 dB |
+| Conversion gain, every corner | at least 18 dB | 19.48 dB | ff_hot | 20.94 dB |
+| Supply current, tt | at most 14 mA | 11.52 mA | tt | 11.52 mA |
+| Supply of both amplifiers with the bias block (own row) | at most 7.0 mA | 6.71 mA | tt | 6.71 mA |
+| Supply of the LO path (own row) | at most 5.0 mA | 4.18 mA | tt | 4.18 mA |
+| Supply of the trim DACs, comparators and the rest (own row) | at most 1.5 mA | 0.62 mA | tt | 0.62 mA |
+| Offset after trim, every corner and sample | at most 20 mV | 6.24 mV | ff_hot, sample 5 | 5.03 mV |
+| Offset before trim (printed) | none | 88.9 mV | tt, sample 7 | 0.02 mV |
+| Start-up from the supply ramp, reference ramping with vdd (startup bench) | at most 300 ns | 263.9 ns | ss_cold | 209.8 ns |
 | Trim time after reset release, released just after a rising edge | at most 640 ns | 604.2 ns | every corner | 604.2 ns |
-| Differential phase margin, LO running or stopped, comparators as load (schematic mixer) | at least 55 deg | 57.7 deg | ff_hot | 63.4 deg |
-| Common-mode phase margin, LO running or stopped, comparators as load (schematic mixer) | at least 55 deg | 61.9 deg | ff_hot | 65.5 deg |
-| TIA closed-loop bandwidth (schematic mixer) | at least 7 MHz | 17.6 MHz | ss_cold | 21.3 MHz |
-| DAC trial residual 65 ns after a 160 mV step (own row, settle bench, schematic mixer) | at most 3 mV | 2.13 mV | tt | 2.13 mV |
-| Half-step when search rises (own row, schematic mixer) | -6 to -4 mV | -4.87 mV | ss_cold | -4.98 mV |
-| Average DAC step (own row, schematic mixer) | 9 to 11 mV | 9.89 mV | ff_hot | 9.98 mV |
+| Differential phase margin, LO running or stopped, comparators as load (schematic mixer) | at least 55 deg | 61.2 deg | ff_hot | 67.8 deg |
+| Common-mode phase margin, LO running or stopped, comparators as load (schematic mixer) | at least 55 deg | 61.8 deg | ff_hot | 62.1 deg |
+| Gain margin of both loops (own row, printed) | none | 7.9 dB | ss_cold | 9.1 dB |
+| TIA closed-loop bandwidth (schematic mixer) | at least 7 MHz | 17.2 MHz | ss_cold | 21.0 MHz |
+| DAC trial residual 65 ns after a 160 mV step, every frozen LO state (own row, settle bench, schematic mixer) | at most 3 mV | 2.30 mV | tt | 2.30 mV |
+| Trial residual at the strobe with the LO running (own row, printed) | none | 0.46 mV | ss_cold | 0.33 mV |
+| Half-step when search rises (own row, schematic mixer) | -6 to -4 mV | -4.82 mV | ff_hot | -4.97 mV |
+| Average DAC step (own row, schematic mixer) | 9 to 11 mV | 9.61 mV | ff_hot | 9.96 mV |
 | Trim-clock edges from release to done (own row) | exactly 8 | 8 | every corner | 8 |
 | Worst duty-cycle error of the gate phases (own row) | at most 3% | 1.46% | ss_cold | 0.66% |
+| Double-sideband noise figure (stretch, estimate) | at most 12 dB | 20.1 dB | ff_hot | 18.3 dB |
 | Failed checks of the trim logic's bench around the model | none | 0 of 80240 checks | RTL | |
 | Unknown outputs of the trim logic after reset (Icarus) | none | 0 | RTL | |
 | Setup and hold slack of the routed trim logic, 5% derate, four corners | at least 0 ns | 0.027 and 0.159 ns | slow-hot and fast-cold | |
@@ -65,30 +71,29 @@ codes stand still while the comparator regenerates
 (doc/img/trim_strobe.png, doc/logic.rst). done and search move at the falling edge after the last
 decision. The trim bench checks at every strobe that neither code moved before its rdy. In the
 earlier run of commit 9c4a160, the Q search at ff_hot sample 1 dropped bit 1 at about -2 mV and
-ended at 7.35 mV; with the new logic the same sample keeps code 34 and ends at 2.28 mV. The worst
-trimmed offset, 7.75 mV at tt sample 6, comes from the Q comparator's own offset in that sample,
-which read +2.5 mV as negative at the bit 3 decision.
+ended at 7.35 mV; with the rdy logic the same sample kept code 34 and ended at 2.28 mV (run of
+3e8646a). With the reworked amplifier the worst trimmed offset is 6.24 mV at ff_hot sample 5.
 
 The settle bench steps the DAC in all four frozen LO states with the maximum load, and once in
 (ip, qp) with none. The crosswise states (ip, qn) and (in, qp) set settle_mv, and the other two
 settle to about 0.02 mV at tt. The trim bench also prints `trim.residual_run_mv`, the worst residual
 of a trial at its strobe with the LO running, estimated from LO-period averages (own row
-`trial_residual_running`, printed, no limit). Single runs outside CI, with lo_core extracted, read
-0.29 mV at tt and 0.36 mV at ss_cold, both at the first trial after the MSB (doc/accuracy.rst).
+`trial_residual_running`, printed, no limit). In the CI run it reads 0.33 mV at tt, 0.46 mV at
+ss_cold and 0.32 mV at ff_hot. The row reads the corners without mismatch; the trim runs of the
+mismatch samples print up to 1.32 mV (ff_hot sample 5) in their post step logs (doc/accuracy.rst).
 
 The model (doc/model.rst) takes its parameters at each corner from the lo bench's gate waveforms,
 frozen-switch runs of both channels with the bias block, the comparators' thresholds, delays and
 regeneration and one chain run, and runs trim_sar inside it in Icarus, with a decision aperture
 in each comparator. Its conversion gain follows the chain's to within 0.08 dB. The planted
-bias-mirror slip is now caught by the model without its chain run (bench `model_ir`), whose image
-rejection it takes to between -0.87 and 0.13 dB at the three corners. The trim logic's own bench,
+bias-mirror slip is caught by the model without its chain run (bench `model_ir`). The trim logic's own bench,
 reset test, metastability estimate and flow are in doc/logic.rst, and the datasheet for an
 integrator is doc/datasheet.rst.
 
 The nominal phase error of the chain moves by several hundredths of a degree with any change to
 the netlist or the solver's settings (doc/accuracy.rst), and near 0.2 degree that moves the
-nominal image rejection by a few dB: it reads 55.8 dB at tt here, against 53.6 dB in the run of
-commit 9c4a160. Mismatch sets the worst case. At ss_cold the phase error spreads with a sigma of
+nominal image rejection by a few dB: it reads 54.1 dB at tt here, against 55.8 dB in the run of
+commit 3e8646a. Mismatch sets the worst case. At ss_cold the phase error spreads with a sigma of
 0.75 deg over 40 samples outside CI (doc/montecarlo.rst), so its mean plus three sigma sits on the
 2.5 deg limit at that corner.
 
@@ -102,14 +107,14 @@ their gate from a second sink replica through a shift resistor, so that the fold
 sinks' headroom over corners (doc/failures/tia_low_noise_rework.rst). The noise figure stays a
 missed stretch row. It is an estimate from .noise with the switches frozen, and the noise bench's
 post step prints the devices that dominate the I output's noise at 2 MHz in the state (ip, qp).
-The figures below are single `signoff sim` runs of the noise bench on commit 385f8fc (schematic),
+The figures below are single `signoff sim` runs of the noise bench on commit 0b24c1f (schematic),
 against the clean-clone CI run of 3e8646a before the rework.
 
 | Corner | Before | Now | Largest shares of the output noise now |
 |---|---|---|---|
-| tt | 29.1 dB | 18.3 dB | input pair 25%, sinks 16%, trim devices 11% |
-| ss_cold | 25.9 dB | 15.3 dB | input pair 23%, sinks 19%, trim devices 11%, switches 10% |
-| ff_hot | 29.4 dB | 20.6 dB | cascodes 24%, input pair 20%, sinks 10% |
+| tt | 29.1 dB | 18.3 dB | input pair 25%, sinks 15%, trim devices 11% |
+| ss_cold | 25.9 dB | 15.3 dB | input pair 23%, sinks 18%, trim devices 11%, switches 11% |
+| ff_hot | 29.4 dB | 20.1 dB | input pair 22%, cascodes 18%, sinks 11%, trim devices 9% |
 
 12 dB is out of reach within the amplifiers' share of the supply, by the analysis and the three
 recorded attempts in doc/failures/noise_figure.rst. With ideal amplifiers the bench reads 9.0 dB
@@ -119,15 +124,15 @@ NMOS or native input pair has no room for its tail at the corners.
 
 The supply bench splits the supply current into three groups with the LO running (the trim done,
 codes at mid-scale, comparators idle). Its rows hold the shares at tt. Before the rework it was
-run on commit a70939f with the bench added, and now on 385f8fc (lo_core extracted, the other blocks
+run on commit a70939f with the bench added, and now on 0b24c1f (lo_core extracted, the other blocks
 schematic):
 
 | Group | Share at tt | Before, tt | Now, tt | Now, ss_cold | Now, ff_hot |
 |---|---|---|---|---|---|
-| Both amplifiers with the bias block | at most 7.0 mA | 2.79 mA | 6.70 mA | 4.51 mA | 10.10 mA |
+| Both amplifiers with the bias block | at most 7.0 mA | 2.79 mA | 6.71 mA | 4.52 mA | 10.11 mA |
 | LO path (polyphase, limiters, switch gates) | at most 5.0 mA | 4.18 mA | 4.18 mA | 2.64 mA | 6.48 mA |
 | Trim DACs, comparators and the rest | at most 1.5 mA | 0.62 mA | 0.62 mA | 0.56 mA | 0.70 mA |
-| Total | at most 14 mA (the specification's row) | 7.59 mA | 11.50 mA | 7.70 mA | 17.27 mA |
+| Total | at most 14 mA (the specification's row) | 7.59 mA | 11.51 mA | 7.71 mA | 17.29 mA |
 
 The shares are set at tt, as the specification's supply row is. The amplifiers' bias follows a
 constant-gm reference, so their current rises by half at ff_hot.
@@ -153,11 +158,11 @@ offset to 5.3 mV there. `make montecarlo` runs 50 mismatch samples of the chain 
 Two shorter sweeps read the amplifier's frozen-switch benches (loop, settle, dac and noise) alone.
 `make crossings-short` runs them at the 16 crossings with today's switches (doc/crossings.rst), and
 `make switches` with the low-Vt 90 um candidate at the locked corners and the crossings
-(doc/switches.rst). With the reworked amplifier (runs on commit 6d9dbb3) every phase margin holds
-57.8 degrees at least, common mode and differential, LO running and stopped, with either set of
-switches, and the gain margin is at least 7.7 dB. The trial residual still misses 3 mV at five
+(doc/switches.rst). With the reworked amplifier (runs on commit 0b24c1f) every phase margin holds
+57.5 degrees at least, common mode and differential, LO running and stopped, with either set of
+switches, and the gain margin is at least 7.6 dB. The trial residual still misses 3 mV at five
 crossings with today's switches (20.5 mV worst, at ff, -40 C, 1.98 V, high passives), and with the
-candidate at 12 of its 19 corners, tt (7.2 mV) and ss_cold (11.0 mV) among them. Both stand in
+candidate at 12 of its 19 corners, tt (7.2 mV) and ss_cold (10.9 mV) among them. Both stand in
 `signoff/pending` (`crossed_corners`, `switch_option_lvt90`).
 
 ![Baseband outputs at tt](doc/img/chain_tt.png)
@@ -165,14 +170,13 @@ candidate at 12 of its 19 corners, tt (7.2 mV) and ss_cold (11.0 mV) among them.
 ## CI cost
 
 CI runs on the submitting machine, which may have only 2 cores, with a 120-minute limit, so its
-cost is counted in CPU-minutes. The clean-clone `.ci/run` of commit 3e8646a, pinned to two cores
-(`taskset -c 0,1 bash .ci/run` with an empty HOME and ../shared beside it), took 163.2
-CPU-minutes (user + sys of the whole run) and 83.3 minutes (4998 s) of wall time, against a budget of
-190 CPU-minutes and 105 minutes. The earlier clean-clone run of commit 8a4827c took 245
-CPU-minutes on 8 cores, and pinned to two cores it had not finished after 125 minutes. A clean-clone
-run of commit 675f239, whose only change to the circuits' decks moved the amplifier's output model
-into one shared include, passed on 8 cores (164.4 CPU-minutes, 1416 s) with the same figures in
-every row.
+cost is counted in CPU-minutes. The clean-clone `.ci/run` of commit 0b24c1f, pinned to two cores
+(`taskset -c 0,1 bash .ci/run` with an empty HOME and ../shared beside it), took 147.7
+CPU-minutes (user + sys of the whole run) and 74.6 minutes (4474 s) of wall time, against a budget of
+190 CPU-minutes and 105 minutes. The run before it, of commit 385f8fc, took 143.5 CPU-minutes and
+72.8 minutes and failed the gain mismatch row at ff_hot sample 1 (doc/failures/tia_low_noise_rework.rst).
+The earlier clean-clone run of commit 3e8646a, with the first amplifier, took 163.2 CPU-minutes and
+83.3 minutes.
 
 The ledger gives the CPU time (user + sys) of one run of each bench at tt with
 `signoff sim signoff/downconverter.toml BENCH --corner tt --samples 0 -j 1`, times the runs that
@@ -181,7 +185,8 @@ a time on cores 6 and 7 (`taskset`), while the two-core CI run used cores 0 and 
 outside CI used four more. sar_flow was timed as one `bash flow/sar_flow.sh`. lo_core's
 configuration and the layout did not change and keep the times of the earlier ledger (commit
 3e8646a). CPU times on this machine move by up to a third with the load on the other cores, so the
-ledger is a guide and the CI run is the measure.
+ledger is a guide and the CI run is the measure. Its total of 192.8 CPU-minutes reads above the
+147.7 that the two-core run measured.
 
 | Bench or step | CPU-minutes a run | Runs in `make check` | CPU-minutes | Change |
 |---|---|---|---|---|

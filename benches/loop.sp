@@ -225,14 +225,13 @@ foreach state 0 1 2 3 4
         end
 
         * gain margin at every crossing of -180 or +180 degrees
-        let down = ((p0 + 180) * (p1 + 180)) lt 0
-        let b = down * (p0 + 180) / (p0 - p1 + 1 - down)
-        let gmk = -(m0 + b * (m1 - m0))
-        let gm = vecmin(gmk * down + 1000 * (1 - down))
-        let up = ((p0 - 180) * (p1 - 180)) lt 0
-        let b = up * (p0 - 180) / (p0 - p1 + 1 - up)
-        let gmk = -(m0 + b * (m1 - m0))
-        let gm = min(gm, vecmin(gmk * up + 1000 * (1 - up)))
+        let gm = 1000
+        foreach edge 180 -180
+          let cut = ((p0 + $edge) * (p1 + $edge)) lt 0
+          let b = cut * (p0 + $edge) / (p0 - p1 + 1 - cut)
+          let gmk = -(m0 + b * (m1 - m0))
+          let gm = min(gm, vecmin(gmk * cut + 1000 * (1 - cut)))
+        end
         if gm lt $gm_min
           set gm_min = $&gm
         end

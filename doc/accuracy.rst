@@ -632,7 +632,8 @@ in (ip, qp) with no load. It prints each state's residual 65 ns after the step, 
 the worst of them. Five runs would cost more than the three it made before, so the transient's step
 went from 0.1 to 0.5 ns and the operating points skip the plain Newton attempt (``noopiter``), which
 failed before gmin stepping in every one of them. The old and the new deck were each run once with
-``signoff sim signoff/downconverter.toml settle --corner X --samples 0 -j 1`` (schematic):
+``signoff sim signoff/downconverter.toml settle --corner X --samples 0 -j 1`` (schematic), on
+commit a70939f with the first amplifier:
 
 .. list-table::
    :header-rows: 1
@@ -685,7 +686,7 @@ The estimate was checked on the settle bench's own waveform at tt, with the 0.1 
 .. list-table::
    :header-rows: 1
 
-   * - Trim bench, one run each (extracted lo_core)
+   * - Trim bench, one run each on a70939f with the first amplifier (extracted lo_core)
      - tt
      - ss_cold
    * - residual_run_mv (mV)
@@ -699,6 +700,7 @@ The estimate was checked on the settle bench's own waveform at tt, with the 0.1 
      - -0.146, -0.074, -0.038, -0.019
 
 The running LO settles the 160 mV trial to a residual between those of the fast and the slow frozen
-states. The post step took 0.57 CPU-seconds at tt and writing the outputs about 0.05 s, against
+states. With the reworked amplifier, the CI run of 0b24c1f reads 0.33, 0.46 and 0.32 mV at tt,
+ss_cold and ff_hot, and its settle bench 2.30 mV at worst (tt). The post step took 0.57 CPU-seconds at tt and writing the outputs about 0.05 s, against
 155 to 213 CPU-seconds for the whole trim run at tt as the load on the other cores varied (170 s
 before the change). That is under 0.5% of the bench.

@@ -30,8 +30,12 @@ Pins
      - RF from a floating 50 ohm source. The IP sets the DC level of the port through the switches
    * - bbi_p, bbi_n, bbq_p, bbq_n
      - out
-     - Differential baseband, common mode 0.55 V. Load from none up to 2 pF to ground per pin, and
-       down to 20 kohm differential
+     - Differential baseband. The common mode sits near the amplifiers' reference vcm (0.55 V) but
+       is held only to tens of mV over corners and mismatch. The worst seen is 94.3 mV from vcm,
+       in the trim bench's start state at ff_hot in mismatch sample 1 (transistors, clean-clone
+       ``.ci/run`` of commit 0b24c1f). It stands in ``signoff/pending`` under
+       ``output_common_mode``. Load from none up to 2 pF to ground per pin, and down to 20 kohm
+       differential
    * - iref
      - in
      - 10 uA sunk, made from a bandgap voltage across res_high_po so that it scales as 1/R
@@ -102,6 +106,14 @@ falling edge after the last decision, when both codes are final, and removing th
 the offset in [-5, +5) mV before comparator offset and settling are counted. The comparators are
 strobed only while searching.
 
+The trim holds at the temperature and supply at which the search ran. The untrimmed offset moves
+with temperature and supply, while the codes keep the correction that was found, so a code held
+across a large change of temperature or supply can leave more than the specification's 20 mV.
+After such a change the integrator repeats the search by asserting rst_n, with the LO running and
+the RF port terminated or quiet. The offset-after-trim figures below come from searches run at
+the corner where they are judged, and no bench of the project holds a code across a change of
+temperature or supply.
+
 .. list-table::
    :header-rows: 1
 
@@ -151,7 +163,10 @@ beside the IP. Its ports face the IP's pins of the same names, except clk and rs
      - in
      - Active-low reset, asynchronous assertion, released through two synchroniser flops. It must
        be held low from power-up until the IP has started (300 ns after vdd reaches 90%), and
-       asserting it again restarts the search
+       asserting it again restarts the search. The codes hold only at the temperature and supply
+       at which the search ran, and a code held across a large change of either can leave more
+       than 20 mV, so the integrator asserts rst_n again after such a change, with the LO running
+       and the RF port quiet
    * - cmp_i, cmp_q
      - in
      - Decisions from the IP's comparators
@@ -252,7 +267,11 @@ fixed-seed mismatch samples at each where the row asks for them, and ends SIGNOF
      - ff_hot, sample 1
      - 0.004 dB
      - transistors, chain bench
-   * - Conversion gain, RF open circuit to differential baseband
+   * - Conversion gain, RF open circuit to differential baseband. Outside the three corners it
+       misses the specification's 18 dB at 1.62 V with low passives, 17.59 dB at ff and 125 C
+       (16.91 dB at ss and 125 C, 17.52 dB at ss and -40 C) in the ``make crossings`` run of
+       doc/crossings.rst (schematic, made before lo_core was drawn and before the amplifier's
+       rework), and this stands in ``signoff/pending`` under ``crossed_corners``
      - at least 18 dB
      - 19.48 dB
      - ff_hot
@@ -312,7 +331,10 @@ fixed-seed mismatch samples at each where the row asks for them, and ends SIGNOF
      - ff_hot
      - 62.1 deg
      - schematic, loop bench
-   * - Amplifier closed-loop bandwidth
+   * - Amplifier closed-loop bandwidth, from the RF source with both channels driven alike and
+       the switches frozen. With the LO running each amplifier's bandwidth is lower, because its
+       input also sees the other channel's input through the switches, and no bench of the
+       project measures it there
      - at least 7 MHz
      - 17.2 MHz
      - ss_cold

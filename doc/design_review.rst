@@ -444,3 +444,10 @@ Where the covering run is not built yet, the row says so and the part stands in
      - None yet. The common-mode loop needs more trim current per volt without losing the margin
        of row 48. Listed as ``output_common_mode`` in ``signoff/pending``.
      - The trim bench's start-state line with mismatch samples.
+   * - 51
+     - The datasheet let trim codes hold over temperature and supply, gave the frozen-switch
+       bandwidth without its drive, the output common mode without spread, and 19.48 dB as
+       worst gain.
+     - minor
+     - Statements narrowed to what runs show.
+     - doc/datasheet.rst, README.

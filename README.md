@@ -52,7 +52,7 @@ with 8 fixed-seed mismatch samples at each corner where the row asks for them.
 | Differential phase margin, LO running or stopped, comparators as load (schematic mixer) | at least 55 deg | 61.2 deg | ff_hot | 67.8 deg |
 | Common-mode phase margin, LO running or stopped, comparators as load (schematic mixer) | at least 55 deg | 61.8 deg | ff_hot | 62.1 deg |
 | Gain margin of both loops (own row, printed) | none | 7.9 dB | ss_cold | 9.1 dB |
-| TIA closed-loop bandwidth (schematic mixer) | at least 7 MHz | 17.2 MHz | ss_cold | 21.0 MHz |
+| TIA closed-loop bandwidth from the RF source, both channels driven alike, switches frozen (schematic mixer). With the LO running it is lower, because each amplifier's input also sees the other channel's input through the switches, and no bench measures it there | at least 7 MHz | 17.2 MHz | ss_cold | 21.0 MHz |
 | DAC trial residual 65 ns after a 160 mV step, every frozen LO state (own row, settle bench, schematic mixer) | at most 3 mV | 2.30 mV | tt | 2.30 mV |
 | Trial residual at the strobe with the LO running (own row, printed) | none | 0.46 mV | ss_cold | 0.33 mV |
 | Half-step when search rises (own row, schematic mixer) | -6 to -4 mV | -4.82 mV | ff_hot | -4.97 mV |

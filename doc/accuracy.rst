@@ -310,7 +310,9 @@ the same phase errors as the post step's resampled fit within 0.001 degrees, so 
 the simulated waveforms and not in the measurement. A phase error of 0.1 degrees at baseband is
 0.3 ps of switching time at the gates, and no setting cheaper than the default holds the gate
 edges that well at both corners, while the default costs about 50 CPU-minutes more in CI than the
-budget leaves. The bench keeps trtol=14, and the miss stands in ``signoff/pending`` as
+budget leaves. That cost was timed on an earlier host. The CI run of eb23640 took 61.2 CPU-minutes
+on a faster host (README, CI cost), where the default solver has not been timed.
+The bench keeps trtol=14, and the miss stands in ``signoff/pending`` as
 ``solver_accuracy``. The spread is small against the 2.5 degree row (0.83 degrees worst in CI).
 
 The reduced extraction
@@ -387,7 +389,8 @@ schematic has always written the switches as one instance with nf, so the reduce
 the schematic's convention. The phase error moves by about as much as the chain's trtol=14 moves
 it on the schematic (above), while the lo bench, which measures the gates more finely, sees no
 change. The full extraction costs about twice the CPU time and would take CI to about 370
-CPU-minutes, so the benches keep the reduced netlist, and the two misses stand in
+CPU-minutes on the earlier host where it was timed (not timed on the faster host of the eb23640 CI
+run), so the benches keep the reduced netlist, and the two misses stand in
 ``signoff/pending`` as ``extraction_reduction``.
 
 Chain settling

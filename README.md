@@ -170,42 +170,44 @@ candidate at 12 of its 19 corners, tt (7.2 mV) and ss_cold (10.9 mV) among them.
 ## CI cost
 
 CI runs on the submitting machine, which may have only 2 cores, with a 120-minute limit, so its
-cost is counted in CPU-minutes. The clean-clone `.ci/run` of commit 0b24c1f, pinned to two cores
-(`taskset -c 0,1 bash .ci/run` with an empty HOME and ../shared beside it), took 147.7
-CPU-minutes (user + sys of the whole run) and 74.6 minutes (4474 s) of wall time, against a budget of
-190 CPU-minutes and 105 minutes. The run before it, of commit 385f8fc, took 143.5 CPU-minutes and
-72.8 minutes and failed the gain mismatch row at ff_hot sample 1 (doc/failures/tia_low_noise_rework.rst).
-The earlier clean-clone run of commit 3e8646a, with the first amplifier, took 163.2 CPU-minutes and
-83.3 minutes.
+cost is counted in CPU-minutes. The clean-clone `.ci/run` of commit eb23640 on 2026-12-22, pinned
+to two cores (`taskset -c 0,1 bash .ci/run` with an empty HOME and ../shared beside it), took 61.2
+CPU-minutes (user + sys of the whole run) and 30.9 minutes of wall time (1850 s for `make check`),
+against a budget of 190 CPU-minutes and 105 minutes. It ran the same benches as the run of
+0b24c1f above, and the conversion gain, gain mismatch and bandwidth that were compared match that
+run's. The run of 0b24c1f, on another host, took 147.7 CPU-minutes and 74.6 minutes (4474 s). Most
+of the difference is the host: one chain run at tt took 1.69 CPU-minutes on the earlier host (with
+other runs beside it) and 0.65 on this one, so CPU-minutes are compared only between runs on one
+host.
 
 The ledger gives the CPU time (user + sys) of one run of each bench at tt with
 `signoff sim signoff/downconverter.toml BENCH --corner tt --samples 0 -j 1`, times the runs that
-`make check` makes of it, faults included. Each was run on commit 385f8fc on 2026-12-21, two at
-a time on cores 6 and 7 (`taskset`), while the two-core CI run used cores 0 and 1 and a sweep
-outside CI used four more. sar_flow was timed as one `bash flow/sar_flow.sh`. lo_core's
-configuration and the layout did not change and keep the times of the earlier ledger (commit
-3e8646a). CPU times on this machine move by up to a third with the load on the other cores, so the
-ledger is a guide and the CI run is the measure. Its total of 192.8 CPU-minutes reads above the
-147.7 that the two-core run measured.
+`make check` makes of it, faults included. Each was run on commit eb23640 on 2026-12-22 in a clean
+clone, on the host of that CI run, two at a time on cores 2 and 3 (`taskset`) with nothing else
+running. sar_flow was timed as one `bash flow/sar_flow.sh`, lo_core's configuration as one
+`signoff run signoff/lo_core.toml -j 1`, and the layout as one `make layout`. Its total of 71.1
+CPU-minutes reads above the 61.2 that the two-core run measured, so the ledger is a guide and the
+CI run is the measure. The last column gives the earlier ledger's time a run, taken on the earlier
+host (commit 385f8fc, with lo_core and the layout from 3e8646a).
 
-| Bench or step | CPU-minutes a run | Runs in `make check` | CPU-minutes | Change |
+| Bench or step | CPU-minutes a run | Runs in `make check` | CPU-minutes | Earlier ledger, a run |
 |---|---|---|---|---|
-| chain | 1.69 | 27 (3 corners, and 8 samples at each) | 45.6 | the low-noise amplifier: 1.41 before |
-| supply | 0.36 | 1 (its rows are at tt only) | 0.4 | new, the supply current of each group (amplifiers and bias, LO path, the rest) |
-| trim | 3.96 | 27 (3 corners, and 8 samples at each) | 106.9 | the low-noise amplifier, and the outputs written for the trial residual: 3.84 before |
-| startup | 2.86 | 3 | 8.6 | the low-noise amplifier: 2.30 before |
-| loop (AC only) | 1.39 | 6 (3 corners, and 3 more for the planted amplifier fault) | 8.3 | |
-| settle | 0.20 | 3 | 0.6 | every frozen LO state, with a 0.5 ns step |
-| model (lo, frozen switches, comparators, regeneration, chain, Icarus) | 2.71 | 3 | 8.1 | |
-| model_ir (the model without its chain run) | 1.26 | 6 (3 corners, and 3 more for the planted bias fault) | 7.6 | |
-| sar_flow (OpenROAD flow and OpenSTA at four corners) | 3.93 | 1 | 3.9 | |
-| sar_rtl | 0.14 | 2 (once, and once for the planted logic fault) | 0.3 | |
-| noise | 0.12 | 3 | 0.4 | the device shares for the post step |
-| lo | 0.24 | 3 | 0.7 | |
-| dac | 0.07 | 3 | 0.2 | |
-| `signoff/lo_core.toml` (DRC, LVS, extraction, 3 lo runs, planted fault) | 1.01 | 1 | 1.0 | earlier ledger |
-| `make layout` (drawing, extraction, reduction) | 0.16 | 1 | 0.2 | earlier ledger |
-| Total | | | 192.8 | |
+| chain | 0.65 | 27 (3 corners, and 8 samples at each) | 17.5 | 1.69 |
+| supply | 0.13 | 1 (its rows are at tt only) | 0.1 | 0.36 |
+| trim | 1.38 | 27 (3 corners, and 8 samples at each) | 37.2 | 3.96 |
+| startup | 0.84 | 3 | 2.5 | 2.86 |
+| loop (AC only) | 0.57 | 6 (3 corners, and 3 more for the planted amplifier fault) | 3.4 | 1.39 |
+| settle | 0.08 | 3 | 0.2 | 0.20 |
+| model (lo, frozen switches, comparators, regeneration, chain, Icarus) | 1.23 | 3 | 3.7 | 2.71 |
+| model_ir (the model without its chain run) | 0.55 | 6 (3 corners, and 3 more for the planted bias fault) | 3.3 | 1.26 |
+| sar_flow (OpenROAD flow and OpenSTA at four corners) | 1.85 | 1 | 1.8 | 3.93 |
+| sar_rtl | 0.08 | 2 (once, and once for the planted logic fault) | 0.2 | 0.14 |
+| noise | 0.06 | 3 | 0.2 | 0.12 |
+| lo | 0.11 | 3 | 0.3 | 0.24 |
+| dac | 0.04 | 3 | 0.1 | 0.07 |
+| `signoff/lo_core.toml` (DRC, LVS, extraction, 3 lo runs, planted fault) | 0.47 | 1 | 0.5 | 1.01 |
+| `make layout` (drawing, extraction, reduction) | 0.06 | 1 | 0.1 | 0.16 |
+| Total | | | 71.1 | |
 
 The comparator and regeneration benches are not run by `make check`, because no row uses them.
 Faults rerun only short benches now: the amplifier fault the AC loop bench, the bias fault the
